@@ -2,14 +2,19 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/baglin.toml
-BENCHES := sparam stab noise iip3 calcode whole logic
+BENCHES := sparam stab noise iip3 calcode whole logic sensestab sense step_gen
 CORNER ?= tt
+JOBS ?= $(shell nproc)
+GDS := build/gds/lna_core.gds
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl logic pytest signoff test main bench codesweep clean
+.PHONY: all rtl logic layout layout-rules layout-png pytest signoff signoff-core test main \
+	bench crossings clean
 
 all: main
 
-# controller for ngspice's d_cosim (Icarus)
+# controller for ngspice's d_cosim (Icarus); rebuilt when its sources are newer
 rtl: build/rtl/baglin_cal_cosim.vvp
 
 build/rtl/baglin_cal_cosim.vvp: rtl/baglin_cal.sv benches/cosim/baglin_cal_cosim.v
@@ -20,29 +25,45 @@ build/rtl/baglin_cal_cosim.vvp: rtl/baglin_cal.sv benches/cosim/baglin_cal_cosim
 logic:
 	bash benches/logic.sh
 
+# the drawn core: GDS in build/, the project's own LU.b and wide-spacing check, the PNG
+layout: $(GDS)
+
+$(GDS): layout/lna_core.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) GDS=$@ klayout -zz -r layout/lna_core.py
+
+layout-rules: layout
+	$(PYTHON) layout/rules.py $(GDS)
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) GDS=$(GDS) PNG=doc/lna_core_layout.png klayout -zz -r layout/lna_core_png.py
+
 pytest:
 	$(PYTHON) -m pytest tests -v
 
 # sign-off: every check, every corner; the verdict is the last line
-signoff: rtl
-	signoff run $(CONFIG)
+signoff-core: layout
+	signoff run signoff/core.toml -j $(JOBS)
 
-test: pytest signoff
+signoff: rtl layout
+	signoff run $(CONFIG) -j $(JOBS)
+
+test: pytest layout-rules signoff-core signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 # main job: each bench at one corner (default tt)
-main: rtl
+main: rtl layout
 	@for b in $(BENCHES); do \
 	  echo "== $$b at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$b --corner $(CORNER) --samples 0 || exit 1; \
+	  signoff sim $(CONFIG) $$b --corner $(CORNER) --samples 0 --out build/main/$$b || exit 1; \
 	done
 
-bench: rtl
-	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+bench: rtl layout
+	signoff sim $(CONFIG) $(B) --corner $(CORNER) --out build/bench/$(B)
 
-# every canceller code by hand at typical, recorded in docs/codesweep.md
-codesweep: rtl
-	PYTHONPATH=python $(PYTHON) benches/codesweep.py --corner $(CORNER) --out docs/codesweep.md
+# each block's shortest bench at the crossings of process, supply, temperature and passives,
+# recorded in doc/crossings.md (outside CI)
+crossings: rtl layout
+	$(PYTHON) benches/crossings.py --out doc/crossings.md
 
 clean:
 	rm -rf build

@@ -2,18 +2,17 @@ canc_dac codes and settling
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* taps as generated: vcb = n(2k+1), vcr = n(2k)
-.param base=0 vcroff=6
 .param itest=0
 .csparam vddc={vdd}
-.csparam basec={base}
-.csparam vcroffc={vcroff}
 
 .options method=gear reltol=1e-4
 Vdut vdd_dut 0 {vdd}
 Vaux vdd_aux 0 {vdd}
-* 20 uA sourced into istr; i_total_ua adds it to the vdd current
-Istr 0 istr 20u
+Vload vdd_load 0 {vdd}
+* bias from bias_gen on the load supply; istr sourced into the DAC
+iref vdd_load iref 20u
+Vpdb pdin 0 0
+Xbias iref pd vbn vcas istr ical vdd_load 0 bias_gen
 * code bits from kit cells, true and complement; transient codes
 * 16, 24 (100 ns), 16 (400 ns), 23 (700 ns), 31 (1000 ns), 23 (1300 ns)
 * DC sources Vd<j> set the codes of the operating points
@@ -37,8 +36,15 @@ Xf2 c2b b2 vdd_aux 0 sg13g2_inv_1
 Xf1 c1b b1 vdd_aux 0 sg13g2_inv_1
 Xf0 c0b b0 vdd_aux 0 sg13g2_inv_1
 Xdac c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b istr vcb vcr vdd_dut 0 canc_dac
-* replicas' Cp on vcr; test currents out of both outputs
-Cp vcr 0 4p
+* loads: vcr on both replicas' canceller gates behind their pre switches,
+* vcb on lna_core's Rb; pre high and pd low as during the calibration
+Vpre prein 0 {vdd}
+Xpre pre prein vdd_aux 0 sg13g2_buf_1
+Xpd pd pdin vdd_aux 0 sg13g2_buf_1
+XrepA vbn vbn vdd_load vdd_load vcas vcr pre pd 0 cal_replica
+XrepB vbn vbn vdd_load vdd_load vcas vcr pre pd 0 cal_replica
+Xcore vbn vbn 0 0 vdd_load vdd_load vcas vcb 0 lna_core
+* test currents out of both outputs
 Itb vcb 0 {itest}
 Itr vcr 0 {itest}
 * plain M3-type device at fixed current: 0.30 V at tt
@@ -67,6 +73,9 @@ let rb = 0
 let rr = 0
 let j = 0
 let settle = 0
+let qlsb = 0
+let rbmax = 0
+let rrmax = 0
 let failed = 0
 let vf = 0
 let ts = 0
@@ -91,17 +100,15 @@ foreach pass 1 2
       let vcbk[k] = v(vcb)
       let vcrk[k] = v(vcr)
       let vm3 = v(gm3)
-      let idac = (20u - i(Vdut))*1e6
+      let idac = -i(Vdut)*1e6
     else
-      let idx = 2*k + basec
-      set ib = "$&idx"
-      let idx = 2*k + basec + vcroffc
-      set ir = "$&idx"
-      let rb = (v(xdac.n$ib) - v(vcb))/1u
-      let rr = (v(xdac.n$ir) - v(vcr))/1u
-      let rsw[k] = rb
-      if rr > rb
-        let rsw[k] = rr
+      let rb = (vcbk[k] - v(vcb))/1u
+      let rr = (vcrk[k] - v(vcr))/1u
+      if rb > rbmax
+        let rbmax = rb
+      end
+      if rr > rrmax
+        let rrmax = rr
       end
     end
     let k = k + 1
@@ -115,18 +122,19 @@ while k < 31
 end
 let dnl = vecmax(abs(steps))
 let offs = mean(vcbk - vcrk)
-let rmax = vecmax(rsw)
-* settling: last time vcr is off its final value by more than 1.25 mV
+* settling: last time replica A's canceller gate is off its final value by
+* more than a quarter LSB
+let qlsb = lsb/4
 alterparam itest = 0
 reset
 tran 0.1n 1600n
 foreach t0 100n 400n 700n 1000n 1300n
   let tf = $t0 + 295n
   let vf = -1
-  meas tran vf find v(vcr) at=$&tf
-  let verr = abs(v(vcr) - vf)
+  meas tran vf find v(xrepa.g3a) at=$&tf
+  let verr = abs(v(xrepa.g3a) - vf)
   let ts = -1
-  meas tran ts when verr=1.25m cross=last from=$t0 to=$&tf
+  meas tran ts when verr=$&qlsb cross=last from=$t0 to=$&tf
   if vf < 0 | ts < 0
     let failed = failed + 1
   else
@@ -139,7 +147,8 @@ foreach t0 100n 400n 700n 1000n 1300n
 end
 let lsb = lsb*1e3
 let offs = offs*1e3
-let rmax = rmax/1e3
+let rbmax = rbmax/1e3
+let rrmax = rrmax/1e3
 let settle = settle*1e9
 let v0 = vcbk[0]
 let v31 = vcbk[31]
@@ -148,8 +157,9 @@ echo "dnl_max_lsb = $&dnl"
 echo "vcb_code0 = $&v0"
 echo "vcb_code31 = $&v31"
 echo "vcr_offset_mv = $&offs"
-echo "r_switch_max_kohm = $&rmax"
-echo "vcr_settle_ns = $&settle"
+echo "vcb_r_out_max_kohm = $&rbmax"
+echo "vcr_r_out_max_kohm = $&rrmax"
+echo "replica_gate_settle_ns = $&settle"
 echo "m3_vgs_fixed_i = $&vm3"
 echo "i_total_ua = $&idac"
 echo "failed_measures = $&failed"

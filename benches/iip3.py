@@ -1,24 +1,24 @@
-"""BAGLIN two-tone bench: IIP3 at 2.440 and 2.445 GHz, calibrated code and canceller off."""
+"""BAGLIN two-tone bench: IIP3 at 2.440 and 2.450 GHz, calibrated code and canceller off."""
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 from baglin import bench, calrun, twotone, wrdata  # noqa: E402
 
-F1, F2 = 2.440e9, 2.445e9
-WINDOW = 200e-9          # one period of f2 - f1
+F1, F2 = 2.440e9, 2.450e9   # 10 MHz apart: the same IM3 as 5 MHz (ff_cold), half the window
+WINDOW = 100e-9          # one period of f2 - f1
 T_SETTLE = 30e-9
-T_STEP = 5e-12
+T_STEP = 5e-12           # 10 ps moved IM3 by 3 dB at ff_cold; 5 ps agrees with 2.5 ps
 LEVELS = (-30.0, -25.0)  # dBm a tone, from the 100 ohm differential source
 
 
-def tone_deck(vdd, code, pin_dbm):
-    """Two tones into the lna; code None biases the canceller off (vcb at vss)."""
-    bias, vcb = bench.lna_bias(vdd, code)
+def tone_deck(vdd, code, canceller, pin_dbm):
+    """Two tones into the IP in hold; canceller False ties vcb to vss."""
     amp = (8 * 100 * 1e-3 * 10 ** (pin_dbm / 10)) ** 0.5 / 2   # a side, per tone
     t_stop = T_SETTLE + WINDOW
-    return f"""* BAGLIN two-tone, code {code}, {pin_dbm} dBm a tone
-{bias}vsp1 sp1 0 sin(0 {amp} {F1})
+    return f"""* BAGLIN two-tone, code {code}, canceller {'on' if canceller else 'off'}, {pin_dbm} dBm a tone
+{bench.prelude()}{bench.hold(vdd, code, canceller)}
+vsp1 sp1 0 sin(0 {amp} {F1})
 vsp2 sp sp1 sin(0 {amp} {F2})
 vsn1 sn1 0 sin(0 {-amp} {F1})
 vsn2 sn sn1 sin(0 {-amp} {F2})
@@ -26,7 +26,6 @@ rsp sp rfin_p 50
 rsn sn rfin_n 50
 rlp rfout_p 0 50
 rln rfout_n 0 50
-xlna rfin_p rfin_n rfout_p rfout_n vbn vcas {vcb} vdd 0 lna
 .save v(rfout_p) v(rfout_n)
 .options method=gear reltol=1e-4
 .control
@@ -39,8 +38,9 @@ wrdata tone.dat vout
 """
 
 
-def run(folder, vdd, code, pin, name):
-    bench.ngspice(tone_deck(vdd, code, pin), folder, name)
+def run(folder, vdd, code, canceller, pin, name):
+    (pathlib.Path(folder) / "tone.dat").unlink(missing_ok=True)
+    bench.ngspice(tone_deck(vdd, code, canceller, pin), folder, name)
     data = wrdata.read(folder / "tone.dat", ["vout"])
     result = twotone.two_tone(data["scale"], data["vout"], F1, F2, WINDOW, pin)
     print(f"{name}: gain {result['gain_db']:.2f} dB, IM3 {result['im3_dbm']:.2f} dBm, "
@@ -52,8 +52,8 @@ def main():
     folder = bench.environment()
     vdd = bench.corner_vdd()
     code, _ = calrun.calibrate(folder, vdd)
-    cal = [run(folder, vdd, code, pin, f"tone_cal_{k}") for k, pin in enumerate(LEVELS)]
-    off = run(folder, vdd, None, LEVELS[0], "tone_off")
+    cal = [run(folder, vdd, code, True, pin, f"tone_cal_{k}") for k, pin in enumerate(LEVELS)]
+    off = run(folder, vdd, code, False, LEVELS[0], "tone_off")
     slope = twotone.iip3_from_levels(list(LEVELS), [r["pout_dbm"] for r in cal],
                                      [r["im3_dbm"] for r in cal])["im3_slope"]
     print(f"cal_code = {code}")

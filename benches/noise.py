@@ -9,19 +9,18 @@ from baglin import bench, calrun, noisefig, wrdata  # noqa: E402
 F0 = 2.44e9
 
 
-def noise_deck(vdd, code):
-    """.noise at F0; code None biases the canceller off (vcb at vss)."""
-    bias, vcb = bench.lna_bias(vdd, code)
-    return f"""* BAGLIN NF, code {code}
-{bias}* floating 100 ohm differential source; noiseless DC returns
+def noise_deck(vdd, code, canceller=True):
+    """.noise at F0 of the IP in hold; the load is noiseless, as a two-port's NF asks."""
+    return f"""* BAGLIN NF, code {code}, canceller {'on' if canceller else 'off'}
+{bench.prelude()}{bench.hold(vdd, code, canceller)}
+* floating 100 ohm differential source; noiseless DC returns and load
 vs sp sn dc 0 ac 1
 rgp sp 0 1g noisy=0
 rgn sn 0 1g noisy=0
 rsp sp rfin_p 50
 rsn sn rfin_n 50
-rlp rfout_p 0 50
-rln rfout_n 0 50
-xlna rfin_p rfin_n rfout_p rfout_n vbn vcas {vcb} vdd 0 lna
+rlp rfout_p 0 50 noisy=0
+rln rfout_n 0 50 noisy=0
 .control
 noise v(rfout_p,rfout_n) vs lin 3 {F0 - 1e6} {F0 + 1e6}
 setplot noise1
@@ -52,8 +51,9 @@ wrdata poly.dat onoise_spectrum
     return onoise ** 2 / (4 * noisefig.K_B * (temp + noisefig.C_TO_K) * r)
 
 
-def nf_at(folder, vdd, temp, code, name):
-    bench.ngspice(noise_deck(vdd, code), folder, name)
+def nf_at(folder, vdd, temp, code, canceller, name):
+    (pathlib.Path(folder) / "nf.dat").unlink(missing_ok=True)
+    bench.ngspice(noise_deck(vdd, code, canceller), folder, name)
     data = wrdata.read(folder / "nf.dat", ["inoise"])
     nf = float(noisefig.nf_db(data["inoise"][1], 100.0, temp))
     print(f"{name}: NF {nf:.3f} dB at code {code}")
@@ -68,8 +68,8 @@ def main():
     if not 0.8 < ratio < 1.25:
         raise RuntimeError(f"rhigh makes {ratio:.3f} of its thermal noise: NF would be wrong")
     code, _ = calrun.calibrate(folder, vdd)
-    nf = nf_at(folder, vdd, temp, code, "nf_cal")
-    nf_off = nf_at(folder, vdd, temp, None, "nf_off")
+    nf = nf_at(folder, vdd, temp, code, True, "nf_cal")
+    nf_off = nf_at(folder, vdd, temp, code, False, "nf_off")
     print(f"cal_code = {code}")
     print(f"nf_db = {nf:.4f}")
     print(f"nf_off_db = {nf_off:.4f}")

@@ -35,22 +35,24 @@ def main():
         'echo "idd_hold_ma = $&idd_hold_ma"',
         'echo "pd_hold = $&pd_v"',
         'echo "strobe_hold_max = $&strobe_v"',
+        'echo "pins_off_rail = $&pins_off_rail"',
         "let vout = v(rfout_p)-v(rfout_n)",
         "wrdata tone.dat vout",
         ".endc", ".end"])
     # breakpoints every 8 ps from just before the tone keep the step fine there,
     # while the microseconds of calibration run at 0.5 ns
     pacer = f"vpace pace 0 pulse(0 1 {T_TONE - 5e-9} 2p 2p 2p 8p)\nrpace pace 0 1k\n"
-    text = calrun.deck(folder, vdd, t_stop, tone_dbm=PIN, t_tone=T_TONE) + pacer + control
+    text = calrun.deck(folder, vdd, tone_dbm=PIN, t_tone=T_TONE) + pacer + control
     text = text.replace(".options method=gear reltol=1e-4",
                         f".options method=gear reltol=1e-4\n.save v(vdd) v(done) "
                         + " ".join(f"v(code{k})" for k in range(5))
                         + " v(rfout_p) v(rfout_n) i(vdd) v(xip.pre) v(xip.pd) v(xip.strobe)")
     log = bench.ngspice(text, folder, "whole")
     found = bench.figures(log, ["cal_code", "cal_time_us", "idd_hold_ma", "pd_hold",
-                                "strobe_hold_max"])
+                                "strobe_hold_max", "pins_off_rail"])
     if found["pd_hold"] < 0.9 * vdd or found["strobe_hold_max"] > 0.1 * vdd:
         raise RuntimeError("in hold, pd is not high or the comparator clock moved")
+    calrun.check_rails(found)
 
     data = wrdata.read(folder / "tone.dat", ["vout"])
     t, v = data["scale"], data["vout"]

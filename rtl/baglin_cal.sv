@@ -8,7 +8,9 @@ module baglin_cal (
   output logic [4:0] code,
   output logic       pre,
   output logic       step,
+  output logic       half,
   output logic       phase,
+  output logic       chop,
   output logic       strobe,
   output logic       pd,
   output logic       done
@@ -16,6 +18,8 @@ module baglin_cal (
 
   localparam logic [4:0] MID = 5'd16;
   localparam logic [3:0] START_LAST = 4'd11;
+  localparam logic [3:0] SLOT_A = 4'd6;
+  localparam logic [3:0] SLOT_B = 4'd7;
 
   typedef enum logic [1:0] {RST, START, BIT, HOLD} state_t;
 
@@ -29,107 +33,94 @@ module baglin_cal (
 
   assign rst_s = sync[1];
 
-  // state
+  // next state
   state_t     st, n_st;
   logic [3:0] cnt, n_cnt;
   logic [2:0] k, n_k;
-  logic [2:0] ph, n_ph;
-  logic [4:0] res, n_res;
+  logic [4:0] n_code;
 
   always_comb begin
-    n_st  = st;
-    n_cnt = cnt;
-    n_k   = k;
-    n_ph  = ph;
-    n_res = res;
+    n_st   = st;
+    n_cnt  = cnt + 4'd1;
+    n_k    = k;
+    n_code = code;
     case (st)
       RST: begin
-        n_st  = START;
-        n_cnt = 4'd0;
-        n_k   = 3'd4;
-        n_ph  = 3'd0;
-        n_res = 5'd0;
+        n_st   = START;
+        n_cnt  = 4'd0;
+        n_code = MID;
       end
-      START:
-        if (cnt == START_LAST) n_st = BIT;
-        else                   n_cnt = cnt + 4'd1;
-      BIT: begin
-        n_ph = ph + 3'd1;
-        if (ph == 3'd5) n_res[k] = ~cmp;
-        if (ph == 3'd7) begin
-          if (k == 3'd0) n_st = HOLD;
-          else           n_k  = k - 3'd1;
+      START: begin
+        n_code = MID;
+        if (cnt == START_LAST) begin
+          n_st  = BIT;
+          n_cnt = 4'd0;
+          n_k   = 3'd4;
         end
       end
-      default: ;
+      BIT:
+        if (cnt == SLOT_A) begin
+          // decision: keep bit k on cmp = 0
+          n_code[k] = ~cmp;
+          if (k == 3'd0) n_st = HOLD;
+          else           n_code[k - 3'd1] = 1'b1;
+        end else if (cnt == SLOT_B) begin
+          n_cnt = 4'd0;
+          n_k   = k - 3'd1;
+        end
+      default:
+        n_cnt = cnt;
     endcase
   end
 
-  // bit sequence: pre, step, strobe
-  logic [2:0] seq;
+  // slot decode: pre step half phase chop strobe
+  logic [5:0] slot;
 
   always_comb
-    case (n_ph)
-      3'd0, 3'd1: seq = 3'b100;
-      3'd2:       seq = 3'b000;
-      3'd3, 3'd4: seq = 3'b010;
-      3'd5:       seq = 3'b011;
-      3'd6:       seq = 3'b010;
-      default:    seq = 3'b000;
+    case (n_cnt)
+      4'd0:       slot = 6'b010000;  // S1  +d
+      4'd1, 4'd2: slot = 6'b011100;  // S2, S3  -d/2
+      4'd3:       slot = 6'b010110;  // S4  -d
+      4'd4, 4'd5: slot = 6'b011010;  // S5, S6  +d/2
+      4'd6:       slot = 6'b100011;  // A  strobe
+      default:    slot = 6'b100000;  // B  next code
     endcase
 
   // registered outputs
   always_ff @(posedge clk or negedge rst_s)
     if (!rst_s) begin
-      st     <= RST;
-      cnt    <= 4'd0;
-      k      <= 3'd4;
-      ph     <= 3'd0;
-      res    <= 5'd0;
-      code   <= MID;
-      pre    <= 1'b1;
-      step   <= 1'b0;
-      phase  <= 1'b0;
-      strobe <= 1'b0;
-      pd     <= 1'b1;
-      done   <= 1'b0;
+      st   <= RST;
+      cnt  <= 4'd0;
+      k    <= 3'd4;
+      code <= MID;
+      {pre, step, half, phase, chop, strobe} <= 6'b100000;
+      pd   <= 1'b1;
+      done <= 1'b0;
     end else begin
-      st    <= n_st;
-      cnt   <= n_cnt;
-      k     <= n_k;
-      ph    <= n_ph;
-      res   <= n_res;
-      phase <= 1'b0;
+      st   <= n_st;
+      cnt  <= n_cnt;
+      k    <= n_k;
+      code <= n_code;
       case (n_st)
         START: begin
-          code   <= MID;
-          pre    <= 1'b1;
-          step   <= 1'b0;
-          strobe <= 1'b0;
-          pd     <= 1'b0;
-          done   <= 1'b0;
+          {pre, step, half, phase, chop, strobe} <= 6'b100000;
+          pd   <= 1'b0;
+          done <= 1'b0;
         end
         BIT: begin
-          code   <= n_res | (5'd1 << n_k);
-          {pre, step, strobe} <= seq;
-          pd     <= 1'b0;
-          done   <= 1'b0;
+          {pre, step, half, phase, chop, strobe} <= slot;
+          pd   <= 1'b0;
+          done <= 1'b0;
         end
         HOLD: begin
-          code   <= n_res;
-          pre    <= 1'b1;
-          step   <= 1'b0;
-          strobe <= 1'b0;
-          pd     <= 1'b1;
-          done   <= 1'b1;
+          {pre, step, half, phase, chop, strobe} <= 6'b100000;
+          pd   <= 1'b1;
+          done <= 1'b1;
         end
         default: begin
-          code   <= MID;
-          pre    <= 1'b1;
-          step   <= 1'b0;
-          strobe <= 1'b0;
-          pd     <= 1'b1;
-          done   <= 1'b0;
+          {pre, step, half, phase, chop, strobe} <= 6'b100000;
+          pd   <= 1'b1;
+          done <= 1'b0;
         end
       endcase
     end

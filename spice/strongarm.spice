@@ -2,16 +2,18 @@
 .subckt strongarm clk inp inn q qb vdd vss
 * ad/as/pd/ps left 0: the kit's model computes them from w and ng
 * tail: clk high evaluates, clk low leaves no path to vss;
-* narrow, so the common mode falls slowly and the losing side stays high
+* narrow (1 um; 2 um let the held output glitch at ss_cold with the 96 um
+* pair), so the common mode falls slowly and
+* the losing side stays high
 XM0 s clk vss vss sg13_lv_nmos w=1u l=0.13u
-* input pair: L = 1 um sheds the halo VT, strong enough at 0.45 V CM;
-* W*L = 32 um^2 for about 1 mV sigma of input offset
-XM1 dp inp s vss sg13_lv_nmos w=32u l=1u ng=8
-XM2 dn inn s vss sg13_lv_nmos w=32u l=1u ng=8
+* input pair: 192 um^2 a device (0.28 mV sigma each, 0.4 mV the pair) for
+* 0.1 LSB at 3 sigma at about 13 mV an LSB; L = 2 um sheds the halo VT
+XM1 dp inp s vss sg13_lv_nmos w=96u l=2u ng=24
+XM2 dn inn s vss sg13_lv_nmos w=96u l=2u ng=24
 * cross-coupled pair; a falls when inp > inn
-* NMOS at 16/0.5: at 4/0.2 their mismatch gave 1.9 mV of offset
-XM3 a b dp vss sg13_lv_nmos w=16u l=0.5u ng=4
-XM4 b a dn vss sg13_lv_nmos w=16u l=0.5u ng=4
+* NMOS at 32/1 (4/0.2 gave 1.9 mV of offset, 16/0.5 about 0.9 mV)
+XM3 a b dp vss sg13_lv_nmos w=32u l=1u ng=8
+XM4 b a dn vss sg13_lv_nmos w=32u l=1u ng=8
 XM5 a b vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
 XM6 b a vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
 * precharge with clk low, all four nodes

@@ -43,13 +43,14 @@ def test_sign_of_g3_follows_the_current():
 
 def test_a_level_that_is_not_flat_fails():
     t, level, i = staircase(20e-3, -8e-3, 0.0)
-    level[(t > 3.5e-9) & (t < 4e-9)] += 0.5
+    end = coreg3.T_LEVEL
+    level[(t > end - coreg3.T_AVG / 3) & (t < end)] += 0.5
     with pytest.raises(ValueError, match="not flat"):
         coreg3.level_currents(t, level, i)
 
 
 def test_too_few_samples_fail():
-    t, level, i = staircase(20e-3, -8e-3, 0.0, step=1e-9)
+    t, level, i = staircase(20e-3, -8e-3, 0.0, step=coreg3.T_AVG / 2)
     with pytest.raises(ValueError, match="too few samples"):
         coreg3.level_currents(t, level, i)
 

@@ -140,3 +140,31 @@ def test_tone_order():
     t, x = tones(0.005)
     with pytest.raises(ValueError, match="f1 < f2"):
         two_tone(t, cubic(x), F2, F1, WINDOW, -30.0)
+
+
+def test_startup_transient_before_the_window_is_ignored():
+    amp = A_IIP3 / 100
+    t, x = tones(amp)
+    clean = two_tone(t, cubic(x), F1, F2, WINDOW, dbm(amp, R))
+    # a large ringing start-up and a settling offset, gone before the last 200 ns
+    start = (t < 100e-9) * (0.5 * np.exp(-t / 10e-9) * np.cos(2 * np.pi * 2.43e9 * t) + 0.2)
+    r = two_tone(t, cubic(x) + start, F1, F2, WINDOW, dbm(amp, R))
+    assert r["iip3_dbm"] == pytest.approx(clean["iip3_dbm"], abs=1e-6)
+    assert r["im3_dbm"] == pytest.approx(clean["im3_dbm"], abs=1e-6)
+
+
+def test_startup_transient_in_the_window_moves_the_result():
+    amp = A_IIP3 / 100
+    t, x = tones(amp)
+    clean = two_tone(t, cubic(x), F1, F2, WINDOW, dbm(amp, R))
+    late = 1e-3 * np.exp(-(t - 150e-9) / 40e-9) * np.cos(2 * np.pi * (2 * F1 - F2) * t) * (t > 150e-9)
+    r = two_tone(t, cubic(x) + late, F1, F2, WINDOW, dbm(amp, R))
+    assert abs(r["im3_lower_dbm"] - clean["im3_lower_dbm"]) > 0.1
+
+
+def test_one_missing_im3_product_fails():
+    amp = A_IIP3 / 100
+    t, x = tones(amp)
+    lower = 3 / 4 * A3 * amp ** 3 * np.cos(2 * np.pi * (2 * F1 - F2) * t)
+    with pytest.raises(ValueError, match="spectral floor"):
+        two_tone(t, cubic(x) - lower, F1, F2, WINDOW, dbm(amp, R))

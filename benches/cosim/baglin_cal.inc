@@ -8,11 +8,13 @@
 + rise_delay=10p fall_delay=10p
 abaglin_cal_in [clk rst_n cmp] [baglin_cal_clk baglin_cal_rst_n baglin_cal_cmp] baglin_cal_adc
 
-* controller: d_in clk rst_n cmp, d_out code[4:0] pre step phase strobe pd done
+* controller: d_in clk rst_n cmp
+* d_out code[4:0] pre step half phase chop strobe pd done
 .model baglin_cal_dut d_cosim simulation="ivlng" sim_args=[{baglin_cal_vvp}] delay=50p
 abaglin_cal [baglin_cal_clk baglin_cal_rst_n baglin_cal_cmp]
 + [baglin_cal_c4 baglin_cal_c3 baglin_cal_c2 baglin_cal_c1 baglin_cal_c0
-+ baglin_cal_pre baglin_cal_step baglin_cal_phase baglin_cal_strobe baglin_cal_pd baglin_cal_done]
++ baglin_cal_pre baglin_cal_step baglin_cal_half baglin_cal_phase baglin_cal_chop
++ baglin_cal_strobe baglin_cal_pd baglin_cal_done]
 + baglin_cal_dut
 
 * outputs: 0 V / vdd, 0.1 ns edges, each into one cell input
@@ -20,5 +22,7 @@ abaglin_cal [baglin_cal_clk baglin_cal_rst_n baglin_cal_cmp]
 + t_rise=100p t_fall=100p
 abaglin_cal_out
 + [baglin_cal_c4 baglin_cal_c3 baglin_cal_c2 baglin_cal_c1 baglin_cal_c0
-+ baglin_cal_pre baglin_cal_step baglin_cal_phase baglin_cal_strobe baglin_cal_pd baglin_cal_done]
-+ [dcode4 dcode3 dcode2 dcode1 dcode0 dpre dstep dphase dstrobe dpd ddone] baglin_cal_dac
++ baglin_cal_pre baglin_cal_step baglin_cal_half baglin_cal_phase baglin_cal_chop
++ baglin_cal_strobe baglin_cal_pd baglin_cal_done]
++ [dcode4 dcode3 dcode2 dcode1 dcode0 dpre dstep dhalf dphase dchop dstrobe dpd ddone]
++ baglin_cal_dac

@@ -80,12 +80,7 @@ def code_sources(code, vdd, prefix="v"):
     return "\n".join(lines) + "\n"
 
 
-def lna_bias(vdd, code):
-    """The lna's supply, bias and canceller code; code None biases the canceller
-    off (vcb at vss). Returns the deck lines and the net for the lna's vcb port."""
-    levels = code_sources(code if code is not None else 0, vdd)
-    text = (f"{prelude(['lna'])}vdd vdd 0 {vdd}\niref vdd iref 20u\nvpd pd 0 0\n{levels}"
-            "xbias iref pd vbn vcas istr ical vdd 0 bias_gen\n"
-            "xdac c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b istr vcb vcr vdd 0 canc_dac\n"
-            "voff vcb_off 0 0\n")
-    return text, ("vcb" if code is not None else "vcb_off")
+def hold(vdd, code, canceller=True):
+    """The IP in hold (benches/hold.inc) at one code; canceller False ties vcb to vss."""
+    text = (ROOT / "benches/hold.inc").read_text().replace("$ROOT", str(ROOT))
+    return f".param vdd={vdd} code={int(code)} canc={1 if canceller else 0}\n{text}"

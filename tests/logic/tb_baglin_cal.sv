@@ -10,13 +10,21 @@ module tb_baglin_cal;
   localparam integer SYNC_EDGES = 2;
   localparam integer FIRST_START = SYNC_EDGES + 1;
   localparam integer FIRST_BIT = FIRST_START + START_CLOCKS;
-  localparam integer FIRST_HOLD = FIRST_BIT + 5 * BIT_CLOCKS;
+  localparam integer FIRST_HOLD = FIRST_BIT + 4 * BIT_CLOCKS + 7;
+  localparam logic [12:0] RESET_LEVELS = {5'd16, 8'b1000_0010};
+
+  // release modes
+  localparam integer REL_RANDOM = 0;
+  localparam integer REL_1PS_BEFORE = 1;
+  localparam integer REL_1PS_AFTER = 2;
+  localparam integer REL_SAME_BEFORE = 3;
+  localparam integer REL_SAME_AFTER = 4;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       cmp;
   logic [4:0] code;
-  logic       pre, step, phase, strobe, pd, done;
+  logic       pre, step, half, phase, chop, strobe, pd, done;
 
   integer failures = 0;
   integer unknowns = 0;
@@ -25,12 +33,24 @@ module tb_baglin_cal;
 
   baglin_cal dut (
     .clk(clk), .rst_n(rst_n), .cmp(cmp),
-    .code(code), .pre(pre), .step(step), .phase(phase),
-    .strobe(strobe), .pd(pd), .done(done)
+    .code(code), .pre(pre), .step(step), .half(half), .phase(phase),
+    .chop(chop), .strobe(strobe), .pd(pd), .done(done)
   );
 
-  // clock
-  always #(TCLK / 2) if (clk_on) clk = ~clk;
+  // clock; a release in the same time step as a rising edge, in either order
+  integer rel_same = 0;
+
+  always #(TCLK / 2) if (clk_on) begin
+    if (!clk && rel_same == REL_SAME_BEFORE) begin
+      rel_same = 0;
+      rst_n = 1'b1;
+    end
+    clk = ~clk;
+    if (clk && rel_same == REL_SAME_AFTER) begin
+      rel_same = 0;
+      #0 rst_n = 1'b1;
+    end
+  end
 
   // comparator: 0 behavioural, 1 stuck at 0, 2 stuck at 1, 3 set by the test
   integer cmp_mode = 0;
@@ -50,53 +70,77 @@ module tb_baglin_cal;
     endcase
   endtask
 
-  // expected outputs
-  integer     cyc = 0;
-  logic [4:0] res_m = 5'd0;
-  logic [4:0] code_e;
-  logic       pre_e, step_e, phase_e, strobe_e, pd_e, done_e;
+  function automatic logic [12:0] outputs;
+    return {code, pre, step, half, phase, chop, strobe, pd, done};
+  endfunction
 
-  always @(negedge rst_n) cyc = 0;
+  // reference: n counts the rising edges that saw rst_n high
+  realtime    t_edge = -1.0;
+  realtime    t_rel = -1.0;
+  realtime    t_fall = -1.0;
+  logic       tie_counts = 1'b1;
+  logic       cmp_edge;
+  integer     n = 0;
+  logic [4:0] res_m = 5'd0;
+  integer     cmp_unknown = 0;
 
   always @(posedge clk) begin
-    if (rst_n) begin
-      cyc = cyc + 1;
-      if (cyc == FIRST_START) res_m = 5'd0;
-      if (cyc >= FIRST_BIT && cyc < FIRST_HOLD && (cyc - FIRST_BIT) % BIT_CLOCKS == 6)
-        res_m[4 - (cyc - FIRST_BIT) / BIT_CLOCKS] = ~cmp;
-    end else begin
-      cyc = 0;
-    end
+    t_edge = $realtime;
+    cmp_edge = cmp;
   end
 
-  task automatic expect_now;
-    integer j, p;
-    {pre_e, step_e, phase_e, strobe_e} = 4'b1000;
-    if (!rst_n || cyc < FIRST_START) begin
-      code_e = 5'd16; pd_e = 1'b1; done_e = 1'b0;
-    end else if (cyc < FIRST_BIT) begin
-      code_e = 5'd16; pd_e = 1'b0; done_e = 1'b0;
-    end else if (cyc < FIRST_HOLD) begin
-      j = (cyc - FIRST_BIT) / BIT_CLOCKS;
-      p = (cyc - FIRST_BIT) % BIT_CLOCKS;
-      code_e = res_m | (5'd1 << (4 - j));
-      pd_e = 1'b0; done_e = 1'b0;
-      pre_e = (p < 2);
-      step_e = (p >= 3 && p <= 6);
-      strobe_e = (p == 5);
-    end else begin
-      code_e = res_m; pd_e = 1'b1; done_e = 1'b1;
+  always @(posedge rst_n) t_rel = $realtime;
+
+  always @(negedge rst_n) begin
+    t_fall = $realtime;
+    n = 0;
+    res_m = 5'd0;
+  end
+
+  task automatic advance;
+    integer d;
+    if (rst_n === 1'b1 && t_rel > t_fall &&
+        (t_rel < t_edge || (t_rel == t_edge && tie_counts))) begin
+      n = n + 1;
+      // decisions at the edges that start B, and at the last into hold
+      d = n - (FIRST_BIT + 7);
+      if (d >= 0 && d <= 4 * BIT_CLOCKS && d % BIT_CLOCKS == 0) begin
+        if (cmp_edge !== 1'b0 && cmp_edge !== 1'b1) cmp_unknown = cmp_unknown + 1;
+        res_m[4 - d / BIT_CLOCKS] = ~cmp_edge;
+      end
     end
   endtask
 
+  // expected levels after edge n
+  function automatic logic [12:0] expected;
+    integer j, s, kb;
+    logic [4:0] c;
+    logic e_pre, e_step, e_half, e_phase, e_chop, e_strobe;
+    if (rst_n !== 1'b1 || n < FIRST_START) return RESET_LEVELS;
+    if (n < FIRST_BIT) return {5'd16, 8'b1000_0000};
+    if (n >= FIRST_HOLD) return {res_m, 8'b1000_0011};
+    j = (n - FIRST_BIT) / BIT_CLOCKS;
+    s = (n - FIRST_BIT) % BIT_CLOCKS;
+    kb = 4 - j;
+    // S1 +d, S2 S3 -d/2, S4 -d, S5 S6 +d/2, A strobe, B next trial code
+    e_step   = (s <= 5);
+    e_half   = (s == 1 || s == 2 || s == 4 || s == 5);
+    e_phase  = (s >= 1 && s <= 3);
+    e_chop   = (s >= 3 && s <= 6);
+    e_strobe = (s == 6);
+    e_pre    = (s >= 6);
+    c = (s == 7) ? (res_m | (5'd1 << (kb - 1))) : (res_m | (5'd1 << kb));
+    return {c, e_pre, e_step, e_half, e_phase, e_chop, e_strobe, 1'b0, 1'b0};
+  endfunction
+
   // unknown output bits
   function automatic integer count_x;
-    logic [10:0] v;
-    integer i, n;
-    v = {code, pre, step, phase, strobe, pd, done};
-    n = 0;
-    for (i = 0; i < 11; i = i + 1) if (v[i] !== 1'b0 && v[i] !== 1'b1) n = n + 1;
-    return n;
+    logic [12:0] v;
+    integer i, nx;
+    v = outputs();
+    nx = 0;
+    for (i = 0; i < 13; i = i + 1) if (v[i] !== 1'b0 && v[i] !== 1'b1) nx = nx + 1;
+    return nx;
   endfunction
 
   // cycle check at mid-period
@@ -106,22 +150,33 @@ module tb_baglin_cal;
   integer calibrations = 0;
   integer strobe_seen = 0;
 
-  always @(negedge clk) if (check_on) begin : cycle_check
+  always @(negedge clk) begin : cycle_check
     integer nx;
-    expect_now();
-    nx = count_x();
-    unknowns = unknowns + nx;
-    cycles_checked = cycles_checked + 1;
-    if (nx != 0 ||
-        {code, pre, step, phase, strobe, pd, done} !==
-        {code_e, pre_e, step_e, phase_e, strobe_e, pd_e, done_e}) begin
-      if (cycle_errors < 10)
-        $display("  t=%0t cyc=%0d got code=%b pre=%b step=%b phase=%b strobe=%b pd=%b done=%b, want code=%0d pre=%b step=%b strobe=%b pd=%b done=%b",
-                 $time, cyc, code, pre, step, phase, strobe, pd, done,
-                 code_e, pre_e, step_e, strobe_e, pd_e, done_e);
-      cycle_errors = cycle_errors + 1;
+    logic [12:0] e, o;
+    advance();
+    if (check_on) begin
+      e = expected();
+      o = outputs();
+      nx = count_x();
+      unknowns = unknowns + nx;
+      cycles_checked = cycles_checked + 1;
+      if (nx != 0 || o !== e) begin
+        if (cycle_errors < 10)
+          $display("  t=%0t n=%0d got code=%0d %b, want code=%0d %b (pre step half phase chop strobe pd done)",
+                   $time, n, o[12:8], o[7:0], e[12:8], e[7:0]);
+        cycle_errors = cycle_errors + 1;
+      end
     end
   end
+
+  // outputs change only at a rising edge or at reset
+  integer off_edge = 0;
+
+  always @(code or pre or step or half or phase or chop or strobe or pd or done)
+    if (check_on && $realtime != t_edge && $realtime != t_fall) begin
+      if (off_edge < 10) $display("  t=%0t output changed off the clock edge", $time);
+      off_edge = off_edge + 1;
+    end
 
   // strobe within the start count
   integer pd_low_clocks = 0;
@@ -143,11 +198,11 @@ module tb_baglin_cal;
   endtask
 
   function automatic integer nearest(input real z);
-    integer n;
-    n = $rtoi($floor(z + 0.5));
-    if (n < 0) n = 0;
-    if (n > 31) n = 31;
-    return n;
+    integer r;
+    r = $rtoi($floor(z + 0.5));
+    if (r < 0) r = 0;
+    if (r > 31) r = 31;
+    return r;
   endfunction
 
   function automatic integer urand(input integer span);
@@ -157,51 +212,64 @@ module tb_baglin_cal;
     return r % span;
   endfunction
 
-  // reset, then release at a random clock phase
-  task automatic reset_release(input integer low_clocks);
+  // reset, then release at a random clock phase or next to a rising edge
+  task automatic reset_release(input integer low_clocks, input integer mode);
     integer offset_ps;
     @(posedge clk);
     #(TCLK / 4) rst_n = 1'b0;
     #1;
-    if ({code, pre, step, phase, strobe, pd, done} !== {5'd16, 6'b100010})
-      fail("asynchronous reset levels");
+    if (outputs() !== RESET_LEVELS) fail("asynchronous reset levels");
     repeat (low_clocks) @(posedge clk);
-    offset_ps = 1 + urand(49998);
-    #(offset_ps * 0.001) rst_n = 1'b1;
+    tie_counts = (mode != REL_SAME_AFTER);
+    case (mode)
+      REL_1PS_BEFORE: #(TCLK - 0.001) rst_n = 1'b1;
+      REL_1PS_AFTER:  #(0.001) rst_n = 1'b1;
+      REL_SAME_BEFORE, REL_SAME_AFTER: begin
+        rel_same = mode;
+        wait (rst_n === 1'b1);
+      end
+      default: begin
+        offset_ps = 1 + urand(49998);
+        #(offset_ps * 0.001) rst_n = 1'b1;
+      end
+    endcase
   endtask
 
   // one calibration from release to hold
-  task automatic calibrate(input string name, input integer expected, input integer hold_clocks);
-    integer e0, s0, n;
+  task automatic calibrate(input string name, input integer expected_code,
+                           input integer hold_clocks, input integer mode);
+    integer e0, s0, clocks;
     logic [4:0] held;
     e0 = cycle_errors;
     s0 = strobe_seen;
     calibrations = calibrations + 1;
     early_strobes = 0;
-    reset_release(1 + urand(4));
-    n = 0;
-    while (done !== 1'b1 && n < 200) begin
+    reset_release(1 + urand(4), mode);
+    // a release just before an edge in its time step counts that edge
+    clocks = (mode == REL_SAME_BEFORE) ? 1 : 0;
+    while (done !== 1'b1 && clocks < 200) begin
       @(posedge clk);
       #1;
-      n = n + 1;
+      clocks = clocks + 1;
     end
     if (done !== 1'b1) fail({name, ": no done"});
     if (early_strobes != 0) fail({name, ": strobe within the start count"});
     if (strobe_seen - s0 != 5) fail({name, ": strobe count"});
-    if (n != FIRST_HOLD) fail($sformatf("%s: done after %0d clocks", name, n));
-    if (code !== expected[4:0]) fail($sformatf("%s: code %0d, want %0d", name, code, expected));
+    if (clocks != FIRST_HOLD) fail($sformatf("%s: done after %0d clocks", name, clocks));
+    if (code !== expected_code[4:0]) fail($sformatf("%s: code %0d, want %0d", name, code, expected_code));
     held = code;
     repeat (hold_clocks) begin
       @(posedge clk);
       #1;
       if (code !== held || done !== 1'b1 || pd !== 1'b1 || pre !== 1'b1 ||
-          step !== 1'b0 || strobe !== 1'b0 || phase !== 1'b0)
+          step !== 1'b0 || half !== 1'b0 || phase !== 1'b0 || chop !== 1'b0 ||
+          strobe !== 1'b0)
         fail({name, ": hold levels"});
     end
     if (cycle_errors != e0) fail($sformatf("%s: %0d cycles off the sequence", name, cycle_errors - e0));
   endtask
 
-  integer kk, f, nx0, nx1;
+  integer kk, f, nx0, nx1, e_strobe0;
   real    z;
 
   initial begin
@@ -213,7 +281,7 @@ module tb_baglin_cal;
     nx0 = count_x();
     unknowns = unknowns + nx0;
     if (nx0 != 0) fail($sformatf("reset: %0d outputs unknown with rst_n low", nx0));
-    if ({code, pre, step, phase, strobe, pd, done} !== {5'd16, 6'b100010})
+    if (outputs() !== RESET_LEVELS)
       fail("reset levels without clock");
     clk_on = 1'b1;
     check_on = 1'b1;
@@ -234,38 +302,53 @@ module tb_baglin_cal;
       for (f = 0; f < 2; f = f + 1) begin
         z = kk + (f ? 0.7 : 0.3);
         set_cmp(0, z);
-        calibrate($sformatf("zero %0.1f", z), nearest(z), 2);
+        calibrate($sformatf("zero %0.1f", z), nearest(z), 2, REL_RANDOM);
       end
 
     // stuck comparators
     $display("stuck comparators");
     set_cmp(1, 0.0);
-    calibrate("stuck at 0", 31, 4);
+    calibrate("stuck at 0", 31, 4, REL_RANDOM);
     set_cmp(2, 0.0);
-    calibrate("stuck at 1", 0, 4);
+    calibrate("stuck at 1", 0, 4, REL_RANDOM);
 
-    // reset in mid-calibration
-    $display("reset in mid-calibration");
+    // release next to a rising edge
+    $display("release 1 ps before and after a rising edge, and in its time step both ways");
+    set_cmp(0, 5.3);
+    calibrate("release 1 ps before an edge", 5, 2, REL_1PS_BEFORE);
+    set_cmp(0, 26.7);
+    calibrate("release 1 ps after an edge", 27, 2, REL_1PS_AFTER);
+    set_cmp(0, 11.7);
+    calibrate("release before an edge, same time step", 12, 2, REL_SAME_BEFORE);
+    set_cmp(0, 18.3);
+    calibrate("release after an edge, same time step", 18, 2, REL_SAME_AFTER);
+
+    // reset during a strobe
+    $display("reset during a strobe");
     set_cmp(0, 7.3);
-    reset_release(2);
-    // lands on the third strobe
-    repeat (FIRST_BIT + 21) @(posedge clk);
-    #(11.1) rst_n = 1'b0;
+    e_strobe0 = cycle_errors;
+    reset_release(2, REL_RANDOM);
+    // third strobe: A of bit 2
+    repeat (FIRST_BIT + 2 * BIT_CLOCKS + 6) @(posedge clk);
+    #(11.1);
+    if (strobe !== 1'b1) fail("reset during a strobe: no strobe");
+    rst_n = 1'b0;
     #1;
-    if ({code, pre, step, phase, strobe, pd, done} !== {5'd16, 6'b100010})
-      fail("mid-calibration reset levels");
+    if (outputs() !== RESET_LEVELS) fail("reset during a strobe: levels");
+    if (cycle_errors != e_strobe0) fail("reset during a strobe: cycles off the sequence before it");
     repeat (2) @(posedge clk);
     set_cmp(0, 21.7);
-    calibrate("after mid-calibration reset", 22, 4);
+    calibrate("after a reset during a strobe", 22, 4, REL_RANDOM);
 
     // long hold with a noisy comparator
     $display("hold against a noisy comparator");
     set_cmp(0, 9.7);
-    calibrate("long hold", 10, 0);
+    calibrate("long hold", 10, 0, REL_RANDOM);
     begin : noisy
       logic [4:0] held;
-      integer i;
+      integer i, e0;
       held = code;
+      e0 = cycle_errors;
       cmp_mode = 3;
       for (i = 0; i < 100; i = i + 1) begin
         @(negedge clk);
@@ -274,9 +357,12 @@ module tb_baglin_cal;
         if (code !== held || done !== 1'b1 || pd !== 1'b1 || strobe !== 1'b0)
           fail("hold against comparator");
       end
+      if (cycle_errors != e0) fail("hold against comparator: cycles off the sequence");
     end
 
     check_on = 1'b0;
+    if (off_edge != 0) fail($sformatf("%0d output changes off the clock edge", off_edge));
+    if (cmp_unknown != 0) fail($sformatf("%0d decisions on an unknown comparator", cmp_unknown));
     $display("calibrations = %0d, cycles checked = %0d, off the sequence = %0d",
              calibrations, cycles_checked, cycle_errors);
     $display("failures = %0d", failures);

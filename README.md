@@ -5,132 +5,175 @@ BAGLIN is a 2.4 GHz differential low-noise amplifier for a duty-cycled receiver 
 inductively degenerated cascode pair is linearised by a cross-coupled post-distortion canceller: a
 weak-inversion pair, driven from the opposite side's main drain through Cp, adds a positive g3
 against the main pair's negative g3 ("Post-Linearization of Differential CMOS Low Noise Amplifier
-Using Cross-Coupled FETs", section II). A 5-bit canceller bias is set at
-power-up: two scaled DC replicas of the core, stepped at 2d and d, give 6 g3 d^3 to a StrongARM
+Using Cross-Coupled FETs", section II). A 5-bit canceller bias is set at power-up: two full-scale
+DC replicas of the core, stepped at 2d and d, feed an integrating sense whose six slots (+d,
+-d/2, -d, +d/2, with whole-clock weights and a chopper) leave 9 g3 d^3 T for a StrongARM
 comparator, and a binary search in SystemVerilog picks the code, holds it and powers the
 calibration down.
 
-This is the first cut: every block exists on transistors and the whole circuit works at typical.
-The corners, the mismatch-proof sensing stage, the drawn core, the model and the logic flow are not
-built yet; signoff/pending lists each of them.
+Every block exists on transistors; the core (lna_core) is drawn (layout/lna_core.py), DRC and LVS
+clean, and every bench simulates its extracted netlist. The calibration's sense does not yet find
+the core's g3 zero (code_error, in signoff/pending with its three attempts); the Verilog-A model, the
+controller's OpenROAD flow and the datasheet are not built yet (signoff/pending).
 
 ```
- rfin_p ─Cin─Lg─┐               ┌──────────── lna_core ───────────────┐        Ld to vdd
+ rfin_p ─Cin─Lg─┐               ┌──────────── lna_core (drawn) ───────┐        Ld to vdd
  rfin_n ─Cin─Lg─┤ gp, gn ──────►│ M1a/b main pair, Ls to vss, Cex     │ op, on ──Cout── rfout_p/n
        vbn ─Rg──┘               │ M2a/b cascodes (vcas)               │
                                 │ M3a/b canceller, gate ← Cp ← X of   │
                                 │   the other side, drain → op; Rb    │
                                 └──────────────────────────────────────┘
- iref ─► bias_gen ─► vbn, vcas, istr, ical          canc_dac: rsil string on an M3-type diode,
-                                                    core tap → vcb, replica tap → vcr
- cal_sense (off in hold): step_gen → replica A (2d) ─ mirror cell, one output ─┐ cross-wired
+ iref ─► bias_gen ─► vbn, vcas, istr, ical          canc_dac: rsil string on a level-shifted
+                                                    M3-type diode, core tap → vcb, replica tap → vcr
+ cal_sense (off in hold): step_gen → replica A (2d) ─ mirror cell, one output  ─┐ cross-wired
                                      replica B (d)  ─ mirror cell, two outputs ─┘ onto P, N
-                          trimmed sinks take the DC, 5 kohm loads → strongarm → cmp
- clk (20 MHz), rst_n ─► baglin_cal ─► code[4:0], pre, step, phase, strobe, pd, done
+                          sinks on a common-mode loop; chopper; SC integrator → p, n → strongarm → cmp
+ clk (20 MHz), rst_n ─► baglin_cal ─► code[4:0], pre, step, half, phase, chop, strobe, pd, done
                         (each output enters the analog side through a kit standard cell)
 ```
 
 ## Results
 
-The specification's rows as the sign-off run measured them (`signoff run signoff/baglin.toml`, the
-run that CI makes, on this tree). Every figure is from the schematic: no block is drawn yet. A row
-counts at every corner (tt; ss at 1.08 V and -20 C; ss at 1.08 V and 85 C; ff at 1.32 V and -20 C)
-unless it says otherwise; code_error also runs ten mismatch seeds at each corner.
+The specification's rows as the sign-off run measured them: `.ci/run` on a clean clone of commit
+33f2838 (`make test`: `signoff run signoff/core.toml`, then `signoff run signoff/baglin.toml`),
+which ended `SIGNOFF PASS core` and `SIGNOFF OPEN baglin`; CI's wall time was 5371 s. A row counts
+at every corner (tt; ss at 1.08 V and -20 C; ss at 1.08 V and 85 C; ff at 1.32 V and -20 C) unless
+it says otherwise; code_error also runs ten mismatch seeds at each corner. lna_core is simulated from
+its extracted layout (capacitance only) in every row; every other block from its schematic.
 
-| row | limit | worst | where | tt | status |
-|---|---|---|---|---|---|
-| power gain at 2.44 GHz (sparam) | at least 11 dB | 10.81 dB | ss_hot | 13.03 dB | missed at ss_hot (pending) |
-| noise figure at 2.44 GHz, calibrated code (noise) | at most 4.5 dB | 3.12 dB | ss_hot | 2.19 dB | met |
-| S11 over 2.40 to 2.48 GHz (sparam) | at most -8 dB | -13.62 dB | ss_hot | -23.75 dB | met |
-| IIP3 at the calibrated code, two-tone (iip3) | at least -6 dBm | -0.82 dBm | ff_cold | +0.17 dBm | met |
-| calibrated code within 1 LSB of the core's g3 zero (calcode) | at most 1 LSB | 98.8 LSB | ss_cold, seed 4 | 6.4 to 27.6 LSB over the seeds | missed (pending) |
-| calibration time from 95 % supply (whole) | at most 3.2 us | 2.701 us | ss_hot | 2.701 us | met |
-| supply current in hold, tt only (whole) | at most 9 mA | 7.51 mA | tt | 7.51 mA | met |
-| model IIP3 against transistors, tt only (model) | at most 1.5 dB | not measured | | | no model yet (pending) |
-| IIP3 improvement over the canceller off, stretch (iip3) | at least 6 dB | -0.10 dB | ff_cold | 0.30 dB | missed (pending) |
-| NF cost of the canceller, stretch (noise) | at most 0.1 dB | 0.068 dB | ss_hot | 0.036 dB | met |
-| whole circuit at tt alone, gain of a tone after hold (whole) | at least 11 dB | 13.27 dB | tt | 13.27 dB | met |
-| whole circuit at every corner (whole) | at least 11 dB | 11.11 dB | ss_hot | 13.27 dB | met |
-| stability, least mu over 0.1 to 20 GHz and every code (stab) | at least 1 | 1.0001 | tt | 1.0001 | met |
-| controller bench failures, Icarus (logic) | 0 | 0 | | 0 | met |
-| controller outputs unknown after reset (logic) | 0 | 0 | | 0 | met |
-| controller setup and hold slack, routing violations (flow) | 0 or more, 0 | not measured | | | no flow yet (pending) |
+| row | limit | worst | where | tt | source | status |
+|---|---|---|---|---|---|---|
+| power gain at 2.44 GHz (sparam) | at least 11 dB | 12.14 dB | ss_hot | 13.67 dB | extracted core | met |
+| noise figure at 2.44 GHz, calibrated code (noise) | at most 4.5 dB | 2.74 dB | ss_hot | 2.08 dB | extracted core | met |
+| S11 over 2.40 to 2.48 GHz (sparam) | at most -8 dB | -11.90 dB | ff_cold | -17.03 dB | extracted core | met |
+| IIP3 at the calibrated code, two-tone (iip3) | at least -6 dBm | -2.99 dBm | ff_cold | -1.70 dBm | extracted core | met |
+| calibrated code within 1 LSB of the core's g3 zero (calcode) | at most 1 LSB | not measured in 2 samples (time-out); the 38 others at least 2.03 to 1323 LSB | all corners | | extracted core | out of reach after three attempts (pending) |
+| calibration time from 95 % supply (whole) | at most 3.2 us | 2.676 us | every corner | 2.676 us | extracted core | met |
+| supply current in hold, tt only (whole) | at most 9 mA | 8.19 mA | tt | 8.19 mA | extracted core | met (the controller's own current is not included) |
+| model IIP3 against transistors, tt only | at most 1.5 dB | not measured | | | | no model yet (pending) |
+| IIP3 improvement over the canceller off, stretch (iip3) | at least 6 dB | -0.56 dB | ss_cold | 0.05 dB | extracted core | missed (stretch, pending) |
+| NF cost of the canceller, stretch (noise) | at most 0.1 dB | 0.099 dB | ss_hot | 0.010 dB | extracted core | met |
+| whole circuit at tt alone, gain of a tone after hold (whole) | at least 11 dB | 13.75 dB | tt | 13.75 dB | extracted core | met |
+| whole circuit at every corner (whole) | at least 11 dB | 12.55 dB | ss_hot | 13.75 dB | extracted core | met |
+| stability, least mu over 0.1 to 20 GHz and every code (stab) | at least 1 | 1.0000 | every corner, 0.1 GHz, code 31 | 1.0000 | extracted core | met |
+| integrator's differential loop, least phase margin (sensestab) | at least 60 deg | 65.36 deg | ff_cold | 68.07 deg | schematic | met |
+| sense common-mode loops, least phase margin (sensestab) | at least 45 deg | 73.56 deg | ff_cold | 85.77 deg | schematic | met |
+| controller bench failures, Icarus (logic) | 0 | 0 | | 0 | RTL | met |
+| controller outputs unknown after reset (logic) | 0 | 0 | | 0 | RTL | met |
+| controller setup and hold slack, routing violations (flow) | 0 or more, 0 | not measured | | | | no flow yet (pending) |
+| drawn core alone, gain (core.toml, core_gain) | at least 11 dB | 12.32 dB | ss_hot | 13.61 dB | extracted core | met |
 
-At tt with no mismatch (`signoff sim signoff/baglin.toml calcode --corner tt --samples 0`) the
-calibrated code is 13, the code nearest the core's own g3 zero (13.34), and code_error_lsb is 3.54,
-all of it three times the estimated sense noise. The mismatch seeds miss because the second
-difference is not built yet: most of them end at code 0 or 31. The least mu of 1.0001 lies at
-0.1 GHz, where the series input capacitor makes port 1 nearly lossless; mu rises with frequency.
+The project's own rows in the same run: dac_measures 0 and dac_settle at most 65.7 ns (ss_hot)
+against 100 ns (two clocks of pre); comparator_decisions and comparator_glitches 0 at every corner.
+The planted faults were caught: the sense's (tests/faults/sense_tail_short.patch) by
+sense_cm_stability, 27.07 deg at ss_cold; the layout's (tests/faults/layout_dropped_via.patch) by
+LVS on core.toml. core.toml: DRC and LVS clean, 550 fF of extracted wiring, 14160 um2.
 
-The stretch rows print and gate nothing. The comparator offset is untrimmed and reported as such by
-calcode (comp_offset_mv); the residual g3 is reported before the search (code 16) and after it
-(g3_before, g3_after, in mA/V3 of the core's differential transfer).
+code_error: every sample that finished ended with the core's g3 of one sign over the five codes
+measured around the calibrated code (zero_in_window = 0), so each printed figure is a lower bound;
+the calibrated codes sit at 0, 15, 27 or 31, because the sense does not follow the replicas' g3
+(doc/failures.md, code_error attempts). Two samples (tt seed 1, ff_cold seed 8) did not finish
+within signoff's 30 minutes. The comparator's untrimmed offset, measured by bisection on the same
+instances as each calibration, lies within -0.53 to +0.78 mV over the tt seeds (comp_offset_mv).
+
+stability: mu's least value lies at the 0.1 GHz end of the sweep for every corner and code, where
+the series input capacitor makes port 1 nearly lossless and mu is a ratio of two vanishing terms;
+away from that end the least value is 1.0008 (ff_cold, at 0.502 GHz), and mu rises with frequency.
+The row is met because mu stays at or above 1 everywhere, the low end included.
+
+RV-1: the canceller's gate lags the main pair's gate-source voltage by 28.6 deg at 2.44 GHz at tt
+(code 16; 29.0 deg at most over codes 12, 16 and 20; 0.82 of X reaches the gate), from
+`signoff sim signoff/baglin.toml lag --corner tt --samples 0` on the core's schematic. signoff runs
+only the benches that a row reads, so the lag bench, like sense, step_gen and replica_g3, did not
+run in the sign-off run, and the other corners are not yet measured.
+
+Budget table of the sense (architecture, Calibration), from benches/sense.sp at tt and ss_cold
+(`signoff sim ... sense`, schematic, before the sign-off run): signal per LSB at the comparator
+-9.4 mV (tt, taken where the decisions do not cross zero) and 4.4 mV (ss_cold); noise_lsb 0.60
+(tt) against 0.08, with 0.006 LSB of sampled kT/C; integrator peak swing 172 mV and 288 mV at a
+3 sigma g1 imbalance (tt), 110 and 103 mV (ss_cold). Replica against core (bench replica_g3,
+schematic, no mismatch): the replicas' zero lies 11.9 mV of gate level above the core's at tt and
+6.2 mV at ss_cold. The fifth-order shift and its spread, and replica against core over the mismatch
+samples, were not measured.
 
 ## Set-up
 
 You need the tools that this machine has on its path: ngspice 45 with XSPICE and OSDI, Icarus
-Verilog 13, Python 3 with NumPy (pytest and matplotlib for the tests), GNU make, the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line reads
-`SIGNOFF PASS` is signed off; this tree ends `SIGNOFF OPEN` while signoff/pending has rows.
+Verilog 13, KLayout 0.30 with its Python module, Python 3 with NumPy (pytest and matplotlib for the
+tests), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, which
+this project needs and does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed
+off; this tree ends `SIGNOFF OPEN` while signoff/pending has rows.
 
-Main job, the typical benches (each bench at tt, including the whole circuit):
+Main job, the typical benches (the drawn core, then each bench at tt, the whole circuit included):
 
     make main
 
-Tests (the Python measurement tests, then the whole sign-off run at every corner):
+Tests (the Python measurement tests, the project's layout rules, the drawn core's sign-off, then
+the whole sign-off run at every corner):
 
     make test
 
-`make codesweep` sweeps every canceller code by hand at tt (gain, match, .noise and the two-tone
-test) and writes docs/codesweep.md. `make bench B=calcode CORNER=ss_cold` runs one bench at one
-corner.
+`make bench B=calcode CORNER=ss_cold` runs one bench at one corner. Outside CI: `make crossings`
+runs each block's shortest bench at the crossings of signoff/crossings.toml and writes
+doc/crossings.md; `make layout-png` redraws doc/lna_core_layout.png.
 
 ## Blocks
 
-One block a file in spice/; the controller is rtl/baglin_cal.sv.
+One block a file in spice/; the controller is rtl/baglin_cal.sv; the core's layout is
+layout/lna_core.py.
 
 | block | ports | what |
 |---|---|---|
 | coil | a b | lumped L with a series R for Q = 10 at 2.44 GHz (parameter l); outside the drawn core |
-| lna_core | gp gn sp sn op on vcas vcb vss | M1 48/0.13 um at 3.5 mA a side, M2 56/0.13 um, M3 400/0.13 um, Cp 4 pF, Rb 270 kohm |
-| lna | rfin_p rfin_n rfout_p rfout_n vbn vcas vcb vdd vss | the core with Lg 9.5 nH, Ls 0.75 nH, Ld 5.2 nH, Cex, Cin, Cout and 22 kohm gate resistors |
-| bias_gen | iref pd vbn vcas istr ical vdd vss | vbn from one M1 finger under one M2 finger at 280 uA; istr 20 uA; ical, a PMOS bias pulled to vdd in pd |
-| canc_dac | c4..c0 c4b..c0b istr vcb vcr vdd vss | generated by python/baglin/gen_canc_dac.py: 5 x istr through 68 rsil half-segments on an M3-type diode, 4 mV an LSB, decoded NMOS selection, vcr 12 mV above vcb |
-| cal_replica | gp gn op on vcas vcr pre vss | a quarter of lna_core, finger for finger; canceller gates tied to vcr during pre, then left on Cp |
-| step_gen | vbn step phase pd ical ap an bp bn vdd vss | rppd ladder of 20 uA around vbn: A at 100 mV, B at 50 mV differential, polarity by phase; outputs to vss in pd |
-| cal_sense | ap an bp bn vcas vcr vbn ical pre pd p n vdd vss | replicas A and B, level-shifted mirror cells, cascoded sinks sampled during pre, 5 kohm loads |
-| strongarm | clk inp inn q qb vdd vss | StrongARM with a NOR SR latch; no static current with clk low |
-| baglin_analog | RF, iref, done, code4..code0, cmp and the controller's pins | the top; every controller output through sg13g2_buf_1 or sg13g2_inv_1 |
-| baglin_cal | clk rst_n cmp → code[4:0] pre step phase strobe pd done | two-flop reset synchroniser, 12-clock start, 8 clocks a bit (docs/logic.md) |
+| lna_core | gp gn sp sn op on vcas vcb vss | M1 48/0.13 um at 3.6 mA a side, M2 112/0.13 um, M3 400/0.13 um, Cp about 4 pF, Rb about 270 kohm; drawn, common-centroid M1 and M3 with dummies, 131.5 x 107.7 um |
+| lna | rfin_p rfin_n rfout_p rfout_n vbn vcas vcb vdd vss | the core with Lg 11.5 nH, Ls 0.65 nH, Ld 4.2 nH, Cex, Cin, Cout, 22 kohm gate resistors and estimated wire loads |
+| bias_gen | iref pd vbn vcas istr ical vdd vss | vbn from one M1 finger under 1/12 of M2 at 300 uA; istr 20 uA; ical, a PMOS bias pulled to vdd in pd |
+| canc_dac | c4..c0 c4b..c0b istr vcb vcr vdd vss | generated by spice/gen_canc_dac.py: 16 x istr through 4 rsil quarter-segments an LSB (about 5 mV) on a level-shifted M3-type diode; two-level decoded NMOS selection; vcr a fixed number of quarter-segments from vcb |
+| cal_replica | gp gn op on vcas vcr pre pd vss | lna_core at full scale, finger for finger, no coils; canceller gates on vcr during pre (4/0.3 um switches), then held on Cp; gates to vss in pd |
+| step_gen | vbn step half phase pd ical ap an bp bn vdd vss | rppd ladder around vbn from a two-stage PTAT current: A at +-2d, B at +-d (d about 70 mV differential at 27 C); half steers half the ladder current past the same taps; top and bottom currents from one mirror so only mismatch reaches vbn; outputs to vss in pd |
+| cal_sense | ap an bp bn vcas vcr vbn ical pre step chop strobe pd p n vdd vss | replicas A and B, level-shifted mirror cells (A x1, B x2) cross-wired onto P and N, sinks on a common-mode loop, chopper at the virtual ground, fully differential SC integrator (2 pF) auto-zeroed in pre |
+| strongarm | clk inp inn q qb vdd vss | StrongARM with 96/2 um input devices and a NOR SR latch; no static current with clk low |
+| baglin_analog | RF, iref, done, code4..code0, cmp and the controller's pins | the top; each code bit through two kit cells (sg13g2_buf_1 and sg13g2_inv_1), every other controller output through sg13g2_buf_1, done and the code pins through sg13g2_buf_2; estimated wire loads on every net |
+| baglin_cal | clk rst_n cmp → code[4:0] pre step half phase chop strobe pd done | two-flop reset synchroniser, 12-clock start, 8 clocks a bit (doc/logic.md) |
 
-Ports that differ from the plan: cal_replica has no pd, because the mirror cells open its drains;
-step_gen and cal_sense take ical (and cal_sense vbn) for their own bias; cal_sense trims during pre,
-so it needs no step input.
-
-When the second difference is built, its half step must halve step_gen's ladder current through the
-same taps for both replicas, so that the ratio error acts only on the mismatch residual, and that
-error must be booked in the budget; taps of their own would need matching near 0.002 %.
+Ports that differ from the plan: step_gen and cal_sense take ical (and cal_sense vbn) for their own
+bias; cal_sense also takes step and strobe, because it integrates only while the step is on and
+holds while the comparator decides.
 
 ## Benches
 
 | bench | kind | prints |
 |---|---|---|
-| sparam | deck | gain_db (least over every code) and s11_max_db (worst over 2.40 to 2.48 GHz and every code) |
-| stab | deck and benches/stab.py | mu_min, the Edwards-Sinsky mu of the differential two-port over 0.1 to 20 GHz and every code |
-| noise | benches/noise.py | nf_db at the calibrated code, nf_cost_db against the canceller biased off (vcb at vss); checks that a lone rhigh makes 4kTR |
-| iip3 | benches/iip3.py | iip3_dbm at -30 dBm a tone (200 ns FFT window), iip3_off_dbm, improvement_db, the IM3 slope from -30 and -25 dBm |
-| calcode | benches/calcode.py | code_error_lsb, cal_code, zero_code, g3_before, g3_after, comp_offset_mv, noise_lsb, headroom_mv |
-| whole | benches/whole.py | cal_time_us, idd_hold_ma and gain_db of the whole circuit: supply ramp, rst_n at 95 %, 20 MHz clock, calibration, hold, tone |
+| sparam | deck | gain_db (least over every code, from the first code's value) and s11_max_db (worst over 2.40 to 2.48 GHz and every code); the IP in hold (benches/hold.inc) |
+| stab | deck and benches/stab.py | mu_min, the Edwards-Sinsky mu of the differential two-port over 0.1 to 20 GHz and every code, and mu_min_above_0p5ghz |
+| noise | benches/noise.py | nf_db at the calibrated code (50 ohm loads noiseless), nf_cost_db against the canceller biased off |
+| iip3 | benches/iip3.py | iip3_dbm at -30 dBm a tone (2.440 and 2.450 GHz, 100 ns window, 5 ps steps), iip3_off_dbm, improvement_db, the IM3 slope from -30 and -25 dBm |
+| calcode | benches/calcode.py | code_error_lsb, cal_code, zero_code, distance_lsb, noise_lsb, comp_offset_mv, g3_before, g3_after |
+| whole | benches/whole.py | cal_time_us, idd_hold_ma and gain_db of the whole circuit: supply ramp, rst_n released through 1 kohm 24 ns from a clock edge, 20 MHz clock, calibration, hold, tone |
 | logic | benches/logic.sh | failures and unknown_outputs of the Icarus bench tests/logic/tb_baglin_cal.sv |
-| strongarm, dac | decks | the comparator's decisions and timing; the DAC's LSB, switch resistance and vcr settling |
+| sensestab | deck | pm_dm_deg and pm_cm_deg: least phase margins of the integrator's differential loop (integrating and reset) and of the sink and output common-mode loops, by Middlebrook's double injection |
+| sense | deck | the sense's decisions at six vcr levels, signal per LSB, swing at a 3 sigma g1 imbalance, noise_lsb |
+| step_gen | deck | steps, balance, half ratio, PTAT, settling, current in pd |
+| dac | deck | LSB, DNL, vcr offset, output resistance, the replica gate's settling on vcr |
+| strongarm | deck | decisions, glitches, decision time, hold current |
+| lag | benches/lag.py | lag_deg: the canceller gate's phase lag against the main pair's gate-source voltage at 2.44 GHz (schematic core) |
+| core (core.toml) | deck | core_gain: the extracted core alone with ideal bias and the lna's coils |
 
 The benches that need the calibrated code calibrate the whole circuit on transistors first, with the
-controller in ngspice through d_cosim (Icarus). noise_lsb is an estimate from .noise of the sense
-path in its step state, because ngspice's transient is noiseless; code_error_lsb adds three times it
-to the distance between the calibrated code and the code nearest the core's own g3 zero. The core's
-g3 is quasi-static: 4 ns input steps of alternating sign, faster than Rb Cp and slower than the coils.
+controller in ngspice through d_cosim (Icarus); they run `make -s rtl` first, so the controller is
+rebuilt when its sources are newer. The RF benches measure the IP as it is used: in hold, pd high,
+the calibration blocks present and powered down, the code entering through the kit cells.
+
+calcode makes one ngspice process: the power-up calibration, then, through bench hooks (resistors
+whose value is a .param) on the same instances and mismatch draw, the core's quasi-static g3 at the
+calibrated code and two codes either side with vcb forced to the levels read from the DAC string in
+that run, and the comparator's offset by bisection. The core's g3 is therefore the one of the
+circuit that calibrated; no second deck is compared. code_error_lsb adds three sigma of noise_lsb,
+an estimate from .noise of the sense path weighted by the slot sequence (benches/sense.sp), to the
+distance from the calibrated code to the interpolated zero.
 
 ## Documents
 
-docs/design-review.md holds the review findings and the run that covers each; docs/failures.md the
-design failures met; docs/logic.md the controller's sequence; docs/codesweep.md the code sweep.
+doc/design_review.rst holds the review table (the failing case, its severity, the fix and the run
+that covers it); doc/failures.md the design failures met; doc/logic.md the controller's sequence;
+doc/crossings.md the crossings; doc/lna_core_layout.png the drawn core.

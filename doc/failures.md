@@ -1,0 +1,227 @@
+# Design failures
+
+Each failure met while the first cut was designed, with its cause and the fix. Figures come from
+schematic simulations at the corner named; the runs were block benches in the project's run
+folders unless a bench of signoff/baglin.toml is named.
+
+## Core
+
+**Main pair g3 had the wrong sign.** At the planned overdrive (Vov near 0.15 V, gm/Id near 13) the
+kit's sg13_lv_nmos has a positive g3; its zero lies at gm/Id near 8 for L from 0.13 to 0.3 um, so a
+weak-inversion canceller would have added to the distortion. Fix: M1 runs at gm/Id near 6
+(48 um at 3.5 mA a side, g3 of one device about -18 mA/V3), and an extra cap_cmim from gate to
+source restores a Qin near 1.5 with Lg under 10 nH.
+
+**The canceller was too weak.** With M3 at 100 um the cancelling bias lay next to the peak of M3's
+g3, so the codes above the zero would have run past the peak. Fix: M3 at 400 um and L = 0.13 um,
+the length with the highest peak g3 for its gate area.
+
+**Moving the canceller drain off the output made things worse.** Returning M3's drain to the
+cascode source, or giving M3 its own cascode, was tried so that replica and core drains would
+not need to match. The canceller then reached less than half of its g3 and, with the cascode,
+the two-tone IIP3 fell from -0.3 dBm with the canceller off to -4.6 dBm at the g3 zero. Fix: none;
+M3's drain stays on the output as planned, and the replicas' drains are matched instead (below).
+
+**The output stage set the IIP3.** With Cout at 15 um square the 50 ohm load appeared as about
+600 ohm across the tank; the gain rose to 14 dB but IIP3 fell to -5.6 dBm with an IM3 slope of 3.6.
+Fix: Cout at 18 um square (about 400 ohm), 13.3 dB and an IIP3 near 0 dBm at tt.
+
+**The bias mirror lost 20 % at the slow corners.** A plain diode at Vds = Vgs fed M1, whose drain
+sits near 0.3 V at ss. Fix: vbn comes from one M1 finger under one M2 finger, diode-connected at the
+top, so the copy's drain sits where M1's does; the PMOS mirror devices are 1 um long.
+
+**Gain missed at ss_hot (10.81 dB against 11).** The core's current follows the 20 uA reference, and
+at slow and hot M1's gm and the cascode's headroom both fall; X sat low enough that M1 neared
+triode at 1.08 V and 85 C. Fix: cascodes of 112 um (2.3 times M1) so X sits near 0.39 V, and the
+tank retuned; 12.08 dB at ss_hot on the schematic (sparam), before the core was drawn.
+
+**The drawn core lost 2.5 to 3 dB.** Extracted, the first layout gave 10.80 dB at tt and 9.00 dB at
+ss_hot (core.toml, core_gain) against 13.48 and 12.08 on the schematic: about 179 fF of wiring on
+each output (77 fF to vss, 48 fF between op and on, 38 fF from op to X) and larger drain junctions
+than the schematic's estimate. Retuning Ld alone (4.2 nH) reached 9.8 dB at ss_hot. Fix: output
+tracks 3 um apart and away from X, straps only where their exit is, cascode fingers sharing
+drains (113 fF on op), and the input Q raised from about 1.5 to 1.8 (Lg 11.5 nH, Cex 13 um,
+Ls 0.65 nH); extracted core_gain 12.32 dB at ss_hot, S11 at most -11.9 dB (ff_cold).
+
+**Via2 arrays fell out of line (V2.b)** when the cascode plates and main-pair plates that land on
+one X track differed in width. Fix: every plate puts its Via2 at the unit's centre.
+
+**The layout script needed KLayout's own interpreter** ("no PCell nmos" under python3). Fix: the
+script loads the kit's PCell library itself.
+
+## Calibration
+
+**The replicas' g3 depends on their drain voltage.** M3's DIBL and M2's output conductance shift the
+replica g3 by about -2 mA/V3 for each 0.1 V that the drains sit below the core's output (about
+1.3 LSB at 4 mV an LSB). The plan puts the replica drains at vdd - 0.25 V against the core's
+vdd - 0.03 V. Fix: the level-shifted mirror diodes hold the drains at a fixed voltage, and canc_dac's
+replica tap sits 6 half-segments (12 mV) above the core tap instead of half a segment below; the
+offset was centred at tt, nominal, by the calcode bench. Across corners it is not yet shown.
+
+**A footer switch on the replica canceller cut its g3 by 27 %.** The 20 um footer put about 25 ohm in
+M3's source. Fix: no footer; in pd the mirror cells open the replica drains and step_gen pulls the
+replica gates to vss.
+
+**The pre switch injected 0.8 mV onto the replica canceller gate** (W = 1 um), about 0.3 LSB. Fix:
+W = 0.3 um. At ss_cold this switch is too weak to settle vcr on Cp in two clocks; that is open.
+
+**The trimmed sinks sat at the edge of triode.** With the sink cascode gate on vbn the sinks' drains
+were at 0.13 V. Fix: the cascode gate comes from a divider at 0.77 vdd (drains near 0.32 V).
+
+**The mirror cells were in triode and nonlinear.** With 200 um diodes at Vsd = 0.06 to 0.15 V the
+mirrors ran 20 to 60 % above unity gain and their quadratic term, acting with the replicas' even
+order, moved the sensed zero by several LSB. Fix: each output's cascode gate hangs on its own replica
+drain through a 1:8 copy of the cascode, so the output's source-drain voltage follows the diode's;
+400 um devices at Vsd near 0.25 V leave 55 mV or more of Vds - Vdsat on every replica, mirror and
+sink device at tt (calcode, headroom_mv). The remaining offset is inside the tap offset above.
+
+**The top codes ran past the canceller's g3 peak** at 5 mV an LSB: g3 fell from code 27 to 31 at tt.
+Fix: 4 mV an LSB (16 % of the canceller's g3 a code at the zero); at tt g3 now rises at every code.
+
+**The sense signal is small.** One LSB gives about 0.28 mV across P and N at tt, because the
+cascoded sinks and mirror outputs at L = 0.13 um load the 5 kohm resistors down to about 0.8 kohm a
+side. Open: it is one cause of the noise figure below.
+
+**The sense noise is far over its budget.** The .noise estimate of the sense path in its step
+state is 1.1 to 1.2 LSB rms at tt against a budget of 0.05 LSB rms (0.15 at 3 sigma), over the
+P and N bandwidth of about 100 MHz. Open: the fix needs a narrower sense bandwidth and averaging.
+
+**A larger LSB (25 % of the canceller's g3 a code) does not fit.** At ss_cold the canceller's g3
+peak lies only about 45 mV of vcb above the core's zero, so an LSB large enough for 25 % a code puts
+the zero too near the top of the range for 3 codes of margin. Fix: none at this scale; the LSB is
+about 5 mV at tt (LSB 5.36 mV at tt, 4.62 mV at ss_cold, bench dac) with the string's base lowered
+by a level-shifted diode, so the zero falls near the middle of the range at every corner.
+
+**vcr did not settle on the full-scale replicas in the two clocks of pre.** Each replica gate holds
+Cp and M3's gate (about 5.3 pF); with the string at 5 x istr and 1.2 um pre switches, the replica
+gate needed far longer than 100 ns at ss_cold. Fix: the string at 16 x istr (a tap impedance of at
+most 0.7 kohm), vcr switches of 192 um and replica pre switches of 4/0.3 um (L = 0.3 um gives the
+lowest R.W at 0.44 V of gate drive at ss_cold); the replica gate settles within a quarter LSB in
+50 ns after a 16 to 24 code step at ss_cold (bench dac).
+
+**The sink loop railed.** A fixed 2.4 mA sink against 2.8 to 3.3 mA from the mirrors put P and N at
+0.8 V with every loop out of regulation (sense, tt). Fix: sinks that mirror A's second outputs, so
+the common-mode loop carries only the remainder.
+
+**The common-mode amplifiers sat in triode.** With their gates at vdd/2 the NMOS pairs had 0.08 V
+across them. Fix: vref at 0.6 vdd and one-sided amplifiers.
+
+**The sink loop had 16 to 28 deg of phase margin** (sensestab): a pole near 9 MHz from the 50 kohm
+sense and the pair's gate, and a crossover near 145 MHz at ss_cold. Fix: 0.5 pF across the sense
+resistors and a split, degenerated tail (least pm_cm_deg 73.6 deg over the four corners, sensestab).
+
+**The output common-mode loop had no crossover at ff_cold in reset** (its gain just under 1), which
+the margin search could not measure. Fix: a wider pair (16/1 um).
+
+**step_gen drew 1 uA in pd** through floating PMOS mirror gates. Fix: pull-ups on en.
+
+**The integrator does not hold a virtual ground** (sense, tt): P and N have 0.6 to 2 kohm of their
+own and the amplifier about 140 of gain, so R A C is 0.2 to 0.6 us against the 5 us (100 slots) the
+plan asks; the integrator's gain depends on the slot state (0.20 mV/fC against 0.97 ideal at tt in
+the first slot's state, 7 % of ideal at ss_cold), and the whole-clock weights are no longer exact.
+Open: a current buffer between P and N and the virtual ground, or much more first-stage gain.
+
+**The replicas' g3 zero sat above the core's** by 11.9 mV of canceller-gate level at tt and 6.2 mV at
+ss_cold (bench replica_g3: replica 0.3012 V against core 0.2893 V at tt), because the replica drains
+sit near 0.91 V where the core's sit at 1.18 V (the zero moves about 0.05 V a volt of drain) and
+1 to 2 mV of charge lands on the held gate. A tap offset alone cannot centre it: the offset needed is
+6.8 quarter-segments at tt and 3.4 at ss_cold. A larger level shift in the mirror cells (12 um
+resistors, drains at vdd - 0.13 V) with the vcr tap a quarter-segment above vcb brought the gap to
+0.05 LSB at tt and 0.09 LSB at ss_cold, but put the mirror diodes near triode and left the sense
+loops without a unity crossing at ff_cold and ss_hot (sensestab). Open: reverted; the mirror cells
+need headroom for a higher drain before the offset can be set.
+
+### code_error attempts
+
+The row (the calibrated code within 1 LSB of the core's own g3 zero, three sigma of sense noise
+added) is out of reach after three attempts; it stays in signoff/pending with its best figure.
+
+1. First cut: resistor loads on P and N, cascoded sinks trimmed in pre, one decision per bit
+   (sign-off run of the first cut, schematic). 6.4 to 98.8 LSB over ten seeds at each corner; 29 of
+   the 40 samples ended at code 0 or 31; 0.28 mV an LSB against 1.3 mV sigma of comparator offset
+   and 1.18 LSB rms of sense noise.
+2. Integrating sense after plan v3: full-scale replicas, the half-step second difference in six
+   slots with whole-clock weights, a chopper at the integrator's virtual ground, sinks on a
+   common-mode loop, a 96/2 um comparator pair (calcode tt nominal on this tree, extracted core):
+   calibrated code 15 where the same circuit's g3 is still -4.7 mA/V3 and rising about
+   0.5 mA/V3 a code (zero beyond code 17); noise_lsb 0.6 to 2.3 (sense bench, tt), comparator
+   offset 0.03 mV (0.01 LSB). The integrator holds no virtual ground (above), so its gain
+   depends on the slot and the decisions do not follow the replicas' g3.
+3. Centring the replicas on the core (bench replica_g3, cal_sense with 12 um level-shift
+   resistors and the vcr tap a quarter-segment above vcb): the replicas' zero within 0.1 LSB of the
+   core's at tt and ss_cold, and the sense's decisions then change sign at tt (zero_inside = 1,
+   3.77 mV an LSB), but 17.6 mV (3.3 LSB) of vcr above the replicas' own zero, a third-order error
+   after the replicas; at ss_cold no crossing between 0.38 and 0.46 V; noise_lsb 2.29; sensestab
+   lost its crossing at ff_cold and ss_hot. whole at tt on that state: code 15. Reverted.
+
+What remains: a current buffer (or much more first-stage gain) so that P and N see a virtual
+ground, mirror cells with headroom for the replica drains near the core's, and the sense noise,
+whose low-frequency density (1.5e-10 to 2e-10 A/rtHz) is three times the plan's estimate.
+
+## Comparator and DAC
+
+**A NAND SR latch on the StrongARM's latch nodes gave a state-dependent offset** of 0.31 mV with no
+mismatch, because its input load depends on its state. Fix: inverters on the latch nodes, then a NOR
+SR latch (offset 0.002 mV, the bisection's resolution).
+
+**The StrongARM's offset was 2.6 mV sigma against 0.98 mV from its input pair.** The 4/0.2 um
+cross-coupled NMOS gave 1.87 mV. Fix: 16/0.5 um NMOS and 8/0.3 um PMOS (1.32 mV over 40 seeds).
+
+**The 96/2 um input pair brought the glitch back** at ss_cold (glitches = 1, bench strongarm) with
+a 2 um tail. Fix: the tail at 1 um again (no glitch at ss_cold or ff_cold; decision in 6.2 ns at
+ss_cold).
+
+**The StrongARM's held output glitched to 0.8 V** at CM 0.75 V and +0.5 mV, because the common mode
+fell faster than the latch regenerated. Fix: the tail narrowed from 4 um to 1 um (t_decide 2.5 ns
+at tt).
+
+**DAC switches at L = 0.13 um were nearly off at ss_cold** (5 to 21 kohm at 0.5 to 0.55 V, halo VT).
+Fix: L = 0.5 um (worst path 1.47 kohm at ss_cold, bench dac).
+
+**vcr settled in 234 ns with the planned DAC** (20 uA string, binary tree of switches, 4 pF of
+replica Cp). Fix: the string carries five times istr from a mirror, and a two-level decoded
+selection puts two switches in each path and nine on per output (53 ns at ss_cold, bench dac).
+
+**The DAC mirror at L = 2 um made the LSB 7 % high.** Fix: L = 4 um.
+
+## Benches
+
+**`linearize` resampled the whole bench's tone at the 0.5 ns step**, which aliased the 2.44 GHz
+output and gave -17 dB of gain. Fix: the raw points are interpolated onto the FFT grid in Python,
+and breakpoints every 8 ps keep the step fine while the tone runs.
+
+**A 10 ps step moved the two-tone's IM3 by 3 dB** at ff_cold (IIP3 -1.38 against -3.00 dBm at
+5 ps, with the same calibrated code); tones 5 or 10 MHz apart agree at either step. Fix: 5 ps
+steps, tones 10 MHz apart, so the window is 100 ns instead of 200.
+
+**The RF benches in hold run the whole IP**, so a two-tone run took 11 minutes at 5 ps and 200 ns.
+Fix: the 10 MHz spacing above halves it.
+
+**The sign-off run took 5371 s against an aim of 30 minutes** (CI on commit 33f2838): calcode runs
+the whole IP's calibration, five g3 runs, eight offset runs and the sense deck for each of its 40
+samples (about 9 minutes each), and two samples (tt seed 1, ff_cold seed 8) passed signoff's
+30-minute limit. Open: a cheaper noise estimate inside calcode and fewer runs of the whole IP.
+
+**Benches that no row reads are not run by signoff** (sense, step_gen, lag, replica_g3 in the
+sign-off run). Open: their figures come from block runs until each has a row of its own.
+
+**`>` in an ngspice `let` is an output redirect.** Fix: `gt`.
+
+**A `.model` card does not expand $ROOT, and ngspice lowers the case of the .vvp path.** d_cosim came
+up with no ports and the controller's outputs stayed at 0 V, with warnings only. Fix: the benches
+copy the .vvp into their run folder and name it relatively.
+
+**Control-language vectors made after an analysis vanish at `reset`.** Fix: every vector of a search
+is made before the first analysis, in the const plot.
+
+**d_cosim does not survive `reset`.** After alterparam and reset the controller's outputs stay at
+0 V, so a second run of the same deck has pd low and the calibration blocks on. Fix: the calcode
+bench joins the controller to pd, pre and strobe through resistors whose value is a .param, and
+holds them itself in the runs after the calibration.
+
+**`v` is not a usable vector name in ngspice's control language** (the `$&v` substitution failed
+after a reset), and a vector made after the first analysis vanished at the next reset. Fix: every
+vector used across resets is declared before the first analysis, under names that are not
+functions.
+
+**In a B-source `v(x)^3` is |v|^3**, an even function. Fix: `v*v*v` where a known cubic is written.

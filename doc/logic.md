@@ -1,0 +1,79 @@
+# Calibration controller
+
+`rtl/baglin_cal.sv` sets the canceller code at power-up by a 5-bit binary search, then holds it. It runs from a 20 MHz clock (50 ns). Every output is a flop output that changes on the rising edge of `clk`.
+
+| port | dir | meaning |
+| --- | --- | --- |
+| `clk` | in | 20 MHz clock |
+| `rst_n` | in | reset, active low, asserts at once, releases through two flops |
+| `cmp` | in | comparator: 1 when g3 at the trial code's mid-tap is positive |
+| `code[4:0]` | out | trial code, then the result |
+| `pre` | out | reset and auto-zero of the sense, sink trim, replica gates on vcr |
+| `step` | out | replicas carry the step; the integrator integrates |
+| `half` | out | step_gen halves its ladder current (the d/2 slots) |
+| `phase` | out | step polarity: 0 gives +, 1 gives - |
+| `chop` | out | chopper at the integrator's virtual ground reversed |
+| `strobe` | out | comparator clock, one clock wide |
+| `pd` | out | 1 turns off the replicas, step_gen, the sense and the comparator clock |
+| `done` | out | result held |
+
+## Sequence
+
+While `rst_n` is low, and until the second rising edge of `clk` after it rises (two-flop
+synchroniser), you get `pd = 1`, `pre = 1`, `code = 16`, all else 0. Then come 12 clocks of start
+count (0.6 us) with `pd = 0`, `pre = 1`, `code = 16`, so bias and vcr settle. No strobe comes before
+its end.
+
+Each bit k, from 4 down to 0, then takes 8 clocks: six slots that integrate the half-step second
+difference of the replicas' currents, in the order +d, -d/2, -d, +d/2 with whole-clock weights
+(1, 2, 1, 2 clocks), the chopper reversed for the second half, then the strobe and the reset.
+
+| clock | slot | `step` | `half` | `phase` | `chop` | `pre` | `strobe` | step seen |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | S1 | 1 | 0 | 0 | 0 | 0 | 0 | +d |
+| 1, 2 | S2, S3 | 1 | 1 | 1 | 0 | 0 | 0 | -d/2 |
+| 3 | S4 | 1 | 0 | 1 | 1 | 0 | 0 | -d |
+| 4, 5 | S5, S6 | 1 | 1 | 0 | 1 | 0 | 0 | +d/2 |
+| 6 | A | 0 | 0 | 0 | 1 | 1 | 1 | comparator decides at the strobe's rise |
+| 7 | B | 0 | 0 | 0 | 0 | 1 | 0 | `cmp` read; next trial code |
+
+For a slot at x d (A at 2x d, B at x d) the replicas' difference i_A - 2 i_B is e x d + 6 g3 x^3 d^3
+(e the linear residual between the replicas, plus even-order terms). Weighted by the chopper's sign
+and the slot's clocks: the linear terms add to +1 - 1 + 1 - 1 = 0, the even-order terms and any DC
+to 1 + 0.5 - 1 - 0.5 = 0 and 1 + 2 - 1 - 2 = 0, and the cubic term to 6 - 1.5 + 6 - 1.5 = 9,
+so a decision integrates 9 g3 d^3 T. The sense
+resets (auto-zero, sink trim) while `pre & ~strobe`; it holds its outputs in A.
+
+The trial code is the result so far with bit k set; it changes at clock 7 (B), while `pre` is high.
+Bit k is kept when `cmp = 0` and cleared when `cmp = 1`.
+
+After bit 0's A you get `pd = 1`, `pre = 1`, `done = 1` and `code` = result, held until `rst_n`
+falls. A new reset restarts the whole sequence. `done` rises 12 + 5 x 8 - 1 = 51 clocks after `pd`
+falls, plus the synchroniser.
+
+## Rounding
+
+The replicas see the mid-tap half an LSB below the trial code. With g3 rising in code, the search
+returns the code nearest the zero of g3, clipped to 0..31: for a zero at z the comparator answers
+`cmp = (trial - 0.5 > z)` and the result is round(z). A comparator stuck at 0 gives 31; stuck at 1
+gives 0.
+
+## Logic bench
+
+Run from the project root:
+
+    bash benches/logic.sh
+
+It builds and runs `tests/logic/tb_baglin_cal.sv` in Icarus (`build/logic/`) and ends with `failures = N` and `unknown_outputs = N`. The bench checks every clock against the table above, for zeros at k + 0.3 and k + 0.7, stuck comparators, resets released at random clock phases (fixed seed), a reset during a strobe and the hold. An output that is X or Z after reset is counted in `unknown_outputs` and fails.
+
+## In ngspice
+
+`benches/cosim/baglin_cal.inc` runs the compiled controller through d_cosim (Icarus) between adc_bridge inputs on `clk`, `rst_n`, `cmp` and dac_bridge outputs on `dcode4` … `dcode0`, `dpre`, `dstep`, `dhalf`, `dphase`, `dchop`, `dstrobe`, `dpd`, `ddone` (0 V / vdd, 0.1 ns edges). Drive each output into one standard-cell input. The deck must define `.param vdd`, and `ROOT` must name the project root.
+
+`make rtl` builds the controller when its sources are newer than the .vvp, and writes the .param
+file beside it; every bench that uses it runs `make -s rtl` first.
+
+ngspice expands `$ROOT` in `.include` paths but not inside a `.model` card, and it lowers the case of the `.vvp` path, so the include reads the path from the `.param` file written beside the `.vvp`, and that path must be in lower case. A `.vvp` that is missing gives only a warning (`mismatched XSPICE/co-simulator input counts: 3/0`) and the outputs stay at 0: look for it in the log.
+
+The whole loop on transistors (sense, comparator and all) is the calcode and whole benches of
+signoff/baglin.toml; `make bench B=whole` runs one at typical.
