@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all rtl logic layout layout-rules layout-png pytest signoff signoff-core test main \
-	bench crossings clean
+	bench crossings blocks clean
 
 all: main
 
@@ -64,6 +64,11 @@ bench: rtl layout
 # recorded in doc/crossings.md (outside CI)
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py --out doc/crossings.md
+
+# the block benches that no row reads (lag, sense, step_gen, replica_g3) at the sign-off corners,
+# recorded in doc/blocks.md (outside CI)
+blocks: rtl layout
+	$(PYTHON) benches/blocks.py --out doc/blocks.md --jobs $(JOBS)
 
 clean:
 	rm -rf build
