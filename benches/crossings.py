@@ -5,13 +5,14 @@ two at a time by default (one ngspice thread each), and its figures go into doc/
 specification's where a row reads the figure, else the block's own working condition.
 """
 import argparse
-import concurrent.futures
 import datetime
 import pathlib
-import re
-import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+
 CONFIG = "signoff/crossings.toml"
 CORNERS = {
     "ss_lv_cold": "ss, 1.08 V, -20 C, passives typical",
@@ -35,26 +36,6 @@ CHECKS = {
     "strongarm": [("wrong_decisions", "max", 0, "every decision right"),
                   ("glitches", "max", 0, "held output steady")],
 }
-SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
-
-
-def run(bench, corner, out):
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-           "--out", str(out / f"{bench}_{corner}")]
-    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in proc.stdout.splitlines():
-        m = SUMMARY.match(line.strip())
-        if m and m.group(1) == bench and m.group(2) == corner:
-            for item in m.group(3).split(", "):
-                name, _, value = item.partition("=")
-                try:
-                    figures[name] = float(value.split("..")[0])
-                except ValueError:
-                    pass
-    return proc.returncode, figures
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default="doc/crossings.md")
@@ -62,10 +43,8 @@ def main():
     args = ap.parse_args()
     work = ROOT / "build/crossings"
     rows, misses = [], 0
-    jobs = [(bench, corner) for bench in CHECKS for corner in CORNERS]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job, work), jobs))
-    for (bench, corner), (code, figures) in zip(jobs, results):
+    results = blocks.run_all(CHECKS, CORNERS, work, args.jobs, config=CONFIG)
+    for (bench, corner), (code, figures) in results.items():
         for name, kind, limit, why in CHECKS[bench]:
             value = figures.get(name)
             if code != 0 or value is None:
