@@ -6,7 +6,8 @@ calibrated one, with vcb forced to each code's level as read from the DAC string
 same run, and the comparator's untrimmed offset, by bisection with its inputs forced
 (python/baglin/calrun.py). code_error_lsb is the distance from the calibrated code to
 the code where that g3 rises through zero, interpolated between codes, plus three sigma of
-the sense noise in LSB, an estimate from .noise (python/baglin/sensenoise.py).
+the sense noise in LSB, an estimate from .noise of the sense at this corner's nominal models,
+shared by the corner's samples (python/baglin/sensenoise.py).
 """
 import pathlib
 import sys

@@ -155,6 +155,42 @@ def tap(code):
     return f"xip.xdac.q{BASE_QUARTER + QUARTERS_A_CODE * code}"
 
 
+HOLD_AND_FORCE = ["alterparam ramp = 0", f"alterparam link = {OPEN}", f"alterparam hook = {JOIN}",
+                  "alterparam gs = 1", "option reltol=1e-5 abstol=1e-13"]
+
+
+def g3_run(code, prefix="g3core"):
+    """One code's g3 run: vcb forced to the vector vf, the gates stepped, the current written."""
+    t_stop = coreg3.pwl()[1]
+    return ["alterparam vcbf = $&vf",
+            "reset",
+            f"tran 50p {t_stop:.4g} 0 50p",
+            "let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
+            f"meas tran vcb_now find v(xip.vcb) at={t_stop / 2:.4g}",
+            f'echo "vcb_forced_{code} = $&vcb_now"',
+            f'echo "vcb_tap_{code} = $&vf"',
+            f"wrdata {prefix}_{code}.dat v(st) idiff"]
+
+
+def g3_again(folder, vdd, levels, name="g3again"):
+    """The g3 runs alone, in a process of their own on the same deck: no calibration first.
+
+    levels maps each code to the vcb level that calibrate_and_g3 forced. The deck's text is the
+    one that calibrated, so with the same seed the kit draws the same circuit; the g3 written
+    here (g3again_CODE.dat) then equals the calibration run's if that run's g3 is the circuit's.
+    A short first run comes before them, so that each g3 run follows a reset, as there: the
+    first analysis of a process has the controller alive in reset and the comparator's latch in
+    its other state.
+    """
+    lines = [".control", "let vf = 0", "let vcb_now = 0", *HOLD_AND_FORCE, "tran 1n 5n 0 1n"]
+    for code, level in levels.items():
+        lines += [f"let vf = {level:.9g}", *g3_run(code, "g3again")]
+    lines += [".endc", ".end"]
+    bench.ngspice(deck(folder, vdd, title="BAGLIN calibration and the core's g3")
+                  + "\n".join(lines) + "\n", folder, name)
+    return coreg3.analyse(folder, list(levels), prefix="g3again")
+
+
 def calibrate_and_g3(folder, vdd, name="calg3"):
     """Calibration, then the same circuit's own g3 at the codes around the calibrated one.
 
@@ -163,7 +199,6 @@ def calibrate_and_g3(folder, vdd, name="calg3"):
     core's gates around vbn (coreg3's levels), at the codes within CODE_SPAN of the result.
     Runs 3 force the comparator's inputs and pulse its strobe: the offset by bisection.
     """
-    t_stop = coreg3.pwl()[1]
     # every vector used after a reset is made before the first analysis
     lines = [".control", "let taps = vector(32)", "let cal_code = 0", "let vf = 0",
              "let lo = 0", "let hi = 0", "let om = 0", "let cmpv = 0", "let nhigh = 0",
@@ -173,20 +208,10 @@ def calibrate_and_g3(folder, vdd, name="calg3"):
     lines += [f"let taps[{c}] = tap{c}" for c in range(32)]
     lines += ['echo "taps read = 32"', "let lo = cal_code - %d" % CODE_SPAN,
               "let hi = cal_code + %d" % CODE_SPAN,
-              "alterparam ramp = 0", f"alterparam link = {OPEN}", f"alterparam hook = {JOIN}",
-              "alterparam gs = 1", "option reltol=1e-5 abstol=1e-13"]
+              *HOLD_AND_FORCE]
     for c in range(32):
-        lines += [f"if (lo le {c}) and (hi ge {c})",
-                  f"  let vf = taps[{c}]",
-                  "  alterparam vcbf = $&vf",
-                  "  reset",
-                  f"  tran 50p {t_stop:.4g} 0 50p",
-                  "  let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
-                  f"  meas tran vcb_now find v(xip.vcb) at={t_stop / 2:.4g}",
-                  f'  echo "vcb_forced_{c} = $&vcb_now"',
-                  f'  echo "vcb_tap_{c} = $&vf"',
-                  f"  wrdata g3core_{c}.dat v(st) idiff",
-                  "end"]
+        lines += [f"if (lo le {c}) and (hi ge {c})", f"  let vf = taps[{c}]",
+                  *["  " + line for line in g3_run(c)], "end"]
     # the comparator's offset on the same instances: p - n where cmp flips, by bisection
     lines += ["alterparam gs = 0", f"alterparam chook = {JOIN}", "option reltol=1e-4"]
     for _ in range(OFFSET_STEPS):

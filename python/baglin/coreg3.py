@@ -52,9 +52,9 @@ def g3_of(path):
     return g3fit.odd_fit(levels[keep], currents[keep])
 
 
-def analyse(folder, codes=CODES):
+def analyse(folder, codes=CODES, prefix="g3core"):
     codes = list(codes)
-    fits = [g3_of(f"{folder}/g3core_{code}.dat") for code in codes]
+    fits = [g3_of(f"{folder}/{prefix}_{code}.dat") for code in codes]
     g3 = np.array([fit["g3"] for fit in fits])
     return dict(codes=codes, g3=g3, g1=np.array([fit["g1"] for fit in fits]),
                 g5=np.array([fit["g5"] for fit in fits]))
