@@ -13,8 +13,8 @@ signoff/core.toml`` (the drawn core); "tt nominal" is ``signoff sim signoff/bagl
 lag, which needs the canceller's gate node and uses the core's schematic; every other block is
 simulated from its schematic. The figures quoted are those of the sign-off run recorded in the
 README (Results), unless a row names another run. signoff runs only the benches that a row reads:
-sense, step_gen, replica_g3 and lag did not run in it; their figures are from the block runs named
-in the README.
+sense, step_gen, replica_g3 and lag did not run in it; "blocks" is ``make blocks``, which runs them
+at the four sign-off corners without mismatch and writes doc/blocks.md.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ in the README.
      - Replica B's cascode in triode on the mirror diode
      - high
      - Level-shifted mirror diodes
-     - sense bench at tt and ss_cold (headroom)
+     - sense bench in blocks, at the four corners (swing, decisions)
    * - DR-5
      - No level above code 31; the search truncates
      - medium
@@ -82,7 +82,8 @@ in the README.
      - high
      - Full-scale replicas (s = 1), a 5 mV LSB
      - calcode in CI: the calibrated code against the same circuit's own zero; status as the
-       code_error row
+       code_error row. g3same (tt, seeds 1 and 2, outside CI): the g3 read inside the
+       calibration run equals that of the same deck run afresh (g3_max_diff 0)
    * - DR-10
      - 30 % an LSB needs a huge canceller and drops the gain
      - medium
@@ -102,7 +103,8 @@ in the README.
      - Calibration noise invisible in transient
      - high
      - calcode adds three sigma of noise_lsb, an estimate from .noise of the sense path weighted
-       by the slot sequence (tests/test_slotnoise.py checks the weighting on white noise)
+       by the slot sequence at the corner's nominal models (tests/test_slotnoise.py checks the
+       weighting on white noise)
      - calcode in CI; the figure is in the README
    * - DR-14
      - The replicas' g3 follows their drain voltage
@@ -135,16 +137,16 @@ in the README.
      - A 0.1 % error in the half step moves the code by about 3 LSB
      - high
      - The half step halves step_gen's ladder current through the same taps for both replicas
-     - step_gen bench (half ratio); calcode in CI
+     - step_gen bench in blocks (half step within 0.78 % of half of d at every corner); calcode
+       in CI
    * - RV-1
      - The canceller's gate lags the main pair's gate-source voltage at 2.44 GHz, so RF IM3 can
        cancel only in part
      - later (stretch)
      - None yet: the redesign (drive in phase, X pole at 3 f0) changes the drawn core and is
        later work
-     - lag bench (benches/lag.py, schematic core): 28.6 deg at tt, code 16, reported in the
-       README. Open at the other corners: signoff runs only benches that a row reads, so the
-       sign-off run did not run it
+     - lag bench (benches/lag.py, schematic core) in blocks: 28.6 deg at tt, 32.6 at ss_cold,
+       31.0 at ss_hot, 26.8 at ff_cold (code 16), reported in the README; open (stretch)
    * - RV-2
      - The RF IM3 is not the DC g3
      - later (stretch)

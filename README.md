@@ -81,20 +81,25 @@ the series input capacitor makes port 1 nearly lossless and mu is a ratio of two
 away from that end the least value is 1.0008 (ff_cold, at 0.502 GHz), and mu rises with frequency.
 The row is met because mu stays at or above 1 everywhere, the low end included.
 
-RV-1: the canceller's gate lags the main pair's gate-source voltage by 28.6 deg at 2.44 GHz at tt
-(code 16; 29.0 deg at most over codes 12, 16 and 20; 0.82 of X reaches the gate), from
-`signoff sim signoff/baglin.toml lag --corner tt --samples 0` on the core's schematic. signoff runs
-only the benches that a row reads, so the lag bench, like sense, step_gen and replica_g3, did not
-run in the sign-off run, and the other corners are not yet measured.
+RV-1: the canceller's gate lags the main pair's gate-source voltage at 2.44 GHz by 28.6 deg at tt,
+32.6 deg at ss_cold, 31.0 deg at ss_hot and 26.8 deg at ff_cold (code 16; at most 33.1 deg over
+codes 12, 16 and 20, at ss_cold), and 0.80 to 0.83 of X reaches its gate (bench lag on the core's
+schematic, doc/blocks.md). signoff runs only the benches that a row reads, so lag, sense, step_gen
+and replica_g3 do not run in the sign-off run; `make blocks` runs them at the four corners, without
+mismatch, and writes doc/blocks.md, from which every figure of this paragraph and the next comes.
 
-Budget table of the sense (architecture, Calibration), from benches/sense.sp at tt and ss_cold
-(`signoff sim ... sense`, schematic, before the sign-off run): signal per LSB at the comparator
--9.4 mV (tt, taken where the decisions do not cross zero) and 4.4 mV (ss_cold); noise_lsb 0.60
-(tt) against 0.08, with 0.006 LSB of sampled kT/C; integrator peak swing 172 mV and 288 mV at a
-3 sigma g1 imbalance (tt), 110 and 103 mV (ss_cold). Replica against core (bench replica_g3,
-schematic, no mismatch): the replicas' zero lies 11.9 mV of gate level above the core's at tt and
-6.2 mV at ss_cold. The fifth-order shift and its spread, and replica against core over the mismatch
-samples, were not measured.
+Budget table of the sense (architecture, Calibration), at tt and its worst corner (doc/blocks.md;
+the sense bench on the schematic sense with the strongarm on p and n, kit cells on its controls):
+signal per LSB at the comparator 5.69 mV at tt and 0.25 mV at ss_cold; noise_lsb 0.96 at tt and
+5.98 at ss_cold against the budget's 0.08 (one sigma), of which sampled kT/C 0.011 and 0.24; integrator peak
+swing 189 mV at tt and 217 mV at ff_cold, and 272 mV at tt and 412 mV at ff_cold at a 3 sigma g1
+imbalance. The decisions change sign across the six vcr levels only at ff_cold (zero_inside).
+Replica against core (bench replica_g3, no mismatch): the replicas' g3 zero lies 11.1 mV of
+canceller-gate level above the core's at tt and 6.3 to 10.9 mV at the other corners, one to two
+LSB. step_gen: d = 69.9 mV at tt (54.1 to 75.7 mV over the corners), top against bottom tap within
+0.95 %, the half step within 0.78 % of half of d, PTAT within 3.3 % (doc/blocks.md). The
+fifth-order shift and its spread, and replica against core over the mismatch samples, were not
+measured.
 
 ## Set-up
 
@@ -115,7 +120,8 @@ the whole sign-off run at every corner):
 
 `make bench B=calcode CORNER=ss_cold` runs one bench at one corner. Outside CI: `make crossings`
 runs each block's shortest bench at the crossings of signoff/crossings.toml and writes
-doc/crossings.md; `make layout-png` redraws doc/lna_core_layout.png.
+doc/crossings.md; `make blocks` runs lag, sense, step_gen and replica_g3 at the four sign-off
+corners and writes doc/blocks.md; `make layout-png` redraws doc/lna_core_layout.png.
 
 ## Blocks
 
@@ -170,10 +176,17 @@ calibrated code and two codes either side with vcb forced to the levels read fro
 that run, and the comparator's offset by bisection. The core's g3 is therefore the one of the
 circuit that calibrated; no second deck is compared. code_error_lsb adds three sigma of noise_lsb,
 an estimate from .noise of the sense path weighted by the slot sequence (benches/sense.sp), to the
-distance from the calibrated code to the interpolated zero.
+distance from the calibrated code to the interpolated zero. The sense deck is a circuit of its own,
+so it runs at the corner's nominal models, once a corner: the first sample to need it runs it and
+the corner's other samples read its figures (python/baglin/sensenoise.py). The bench g3same
+(outside CI) runs the g3 part of the deck again in a process of its own, with the same deck text and
+seed: `signoff sim signoff/baglin.toml g3same --corner tt --samples 2` on commit 2e65b5e gave the
+same g3 at every code measured (codes 0 to 2 at seed 1, 29 to 31 at seed 2; g3_max_diff 0), so the
+g3 that calcode reads inside the calibration run is that circuit's (extracted core).
 
 ## Documents
 
 doc/design_review.rst holds the review table (the failing case, its severity, the fix and the run
 that covers it); doc/failures.md the design failures met; doc/logic.md the controller's sequence;
-doc/crossings.md the crossings; doc/lna_core_layout.png the drawn core.
+doc/crossings.md the crossings; doc/blocks.md the block benches at the sign-off corners;
+doc/lna_core_layout.png the drawn core.

@@ -200,10 +200,27 @@ Fix: the 10 MHz spacing above halves it.
 **The sign-off run took 5371 s against an aim of 30 minutes** (CI on commit 33f2838): calcode runs
 the whole IP's calibration, five g3 runs, eight offset runs and the sense deck for each of its 40
 samples (about 9 minutes each), and two samples (tt seed 1, ff_cold seed 8) passed signoff's
-30-minute limit. Open: a cheaper noise estimate inside calcode and fewer runs of the whole IP.
+30-minute limit. The calibration run alone takes about 5 minutes at tt: 14355 accepted time points
+at about 3 Newton iterations each, with the extracted core's 256 MOS fingers (its schematic has 6
+devices) among the devices evaluated at each; a
+5 ns in place of a 1 ns largest step saved only 10 %. Fix, in part: the sense deck (about 2 minutes,
+and a circuit of its own, so under mismatch never the calibrated one) runs once a corner at the
+nominal models and its figures are shared by the corner's samples. Open: the sign-off run stays
+over 30 minutes, because calcode's 44 samples each run the whole IP.
 
 **Benches that no row reads are not run by signoff** (sense, step_gen, lag, replica_g3 in the
-sign-off run). Open: their figures come from block runs until each has a row of its own.
+sign-off run), so their figures were from runs the tree did not make. Fix: `make blocks` runs them
+at the four sign-off corners and writes doc/blocks.md, which names its commit.
+
+**The first analysis of a process gave another core g3 than the runs after a reset.** g3same (tt,
+seeds 1 and 2) ran the calibration deck's g3 runs in a second process of the same text: every run
+after a reset matched the calibration run's g3 to all printed digits, but the process's first
+analysis, with the controller alive in reset and the comparator's latch in its other state, moved
+one level's mean current by about 1 % and the fitted g3 from +11.5 to -140.7 mA/V3 (code 29,
+seed 2). Fix: the second process makes a short first run, so that each g3 run follows a reset as in
+calcode; both seeds then agree exactly (g3_max_diff 0). Open: which of the controller's outputs
+reaches the core's level currents was not found, and the odd fit's sensitivity to one level's
+error stands.
 
 **`>` in an ngspice `let` is an output redirect.** Fix: `gt`.
 
