@@ -184,6 +184,53 @@ selection puts two switches in each path and nine on per output (53 ns at ss_col
 
 **The DAC mirror at L = 2 um made the LSB 7 % high.** Fix: L = 4 um.
 
+## Repairs from reading the first cut's netlists and benches
+
+Each was a fault of the first cut found by reading it; the fix is in the tree named.
+
+- **RF benches on a partial circuit**: lna, bias_gen and canc_dac alone, pd low, vcr open, ideal
+  code sources. Fix: sparam, stab, noise and iip3 build the IP in hold (benches/hold.inc): pd high,
+  the calibration blocks present and powered down on vbn, vcas and vcr, the code through kit cells.
+- **Nets without wire loads** in lna and most of baglin_analog. Fix: every net outside the drawn
+  core has an estimated load at 0.2 fF/um with its length in the comment above it (spice/lna.spice,
+  spice/baglin_analog.spice).
+- **step_gen's ladder source (22.5 uA) against its 20 uA sink** pushed 2.5 uA into vbn. Fix: the top
+  and bottom currents come from one PMOS mirror of 8/4 um fingers, so only mismatch reaches vbn;
+  top against bottom tap within 0.95 % at every corner (doc/blocks.md).
+- **Sense figures from ideal controls and no comparator**, without the trims' sampled kT/C. Fix:
+  benches/sense.sp loads p and n with the strongarm, drives the controls through kit buffers, and
+  adds the sampled kT/C of the integration and trim capacitors to noise_lsb.
+- **The DAC bench loaded vcr with a bare 4 pF and vcb with nothing.** Fix: benches/canc_dac.sp loads
+  vcr with both replicas' canceller gates behind their pre switches and vcb with lna_core.
+- **rst_n an ideal PWL 2.5 ps from a clock edge.** Fix: released through 1 kohm with a 2 ns edge,
+  24 ns from the nearest edge (python/baglin/calrun.py); the logic bench releases it on either side
+  of an edge and at random phases (review table, DR-7).
+- **Benches used whatever controller was compiled last.** Fix: the calibration benches run
+  `make -s rtl` first, which rebuilds build/rtl when rtl/ or the wrapper is newer.
+- **Review rows cited runs the tree did not make** (DR-3's 40 seeds, DR-14's block runs). Fix: the
+  rows cite calcode's offset and g3 on the same instances (review table).
+- **benches/cosim_demo.sp put a fixed-zero behavioural comparator in the sense's place.** Fix:
+  removed; in ngspice the controller runs only against the sense on transistors.
+- **Comments that the netlists contradicted** (current a side, cascode width, tank resistance,
+  replica drains, M2 finger, half-segments, done's buffer, cells a code bit). Fix: the comments
+  follow the netlists, and canc_dac, strongarm, bias_gen and lna give the reasons for their
+  sizes beside the devices.
+- **The canc_dac generator sat away from its output.** Fix: spice/gen_canc_dac.py beside
+  spice/canc_dac.spice, whose first line says it is generated.
+- **sparam started its worst values at +-1000 dB**, so a flipped comparison or a NaN passed. Fix:
+  the worst values start from code 0's, and a code that gives no number fails the bench.
+- **No test of the ngspice error guard, of a start-up transient in the two-tone record, or of a
+  missing IM3 product.** Fix: tests/test_bench.py (a control error and a netlist error fail) and
+  tests/test_twotone.py (a transient inside the window moves the result, one outside does not, a
+  missing IM3 product fails).
+- **noise.py counted the 50 ohm loads' noise in the LNA's.** Fix: the loads are noiseless in the
+  noise run, as a two-port's noise figure asks.
+- **tone.dat and nf.dat were reused within a run.** Fix: each is removed before its deck runs.
+- **Code pins read at half vdd with no rail check.** Fix: calrun.check_rails fails a run where a
+  code pin sits more than 10 % of vdd from both rails.
+- **mu's least value lay at the 0.1 GHz end.** Fix: stab also prints mu_min_above_0p5ghz, and the
+  README says why the row holds at the low end.
+
 ## Benches
 
 **`linearize` resampled the whole bench's tone at the 0.5 ns step**, which aliased the 2.44 GHz
@@ -207,6 +254,12 @@ devices) among the devices evaluated at each; a
 and a circuit of its own, so under mismatch never the calibrated one) runs once a corner at the
 nominal models and its figures are shared by the corner's samples. Open: the sign-off run stays
 over 30 minutes, because calcode's 44 samples each run the whole IP.
+
+**iip3 ran past signoff's 30 minutes at every corner** in the CI run on commit ff69863 (calibration
+about 5.5 minutes, then three two-tone runs of about 9 minutes each while calcode's samples held the
+other cores), and whole took 19 to 22 minutes. Fix: the bench entries give iip3 60 minutes and whole
+45 (signoff/baglin.toml). In the same run calcode's ff_cold sample 7 stopped in its code-31 g3 run
+and ran out of its 30 minutes; that sample stays a time-out (code_error, pending).
 
 **Benches that no row reads are not run by signoff** (sense, step_gen, lag, replica_g3 in the
 sign-off run), so their figures were from runs the tree did not make. Fix: `make blocks` runs them
