@@ -35,8 +35,8 @@ controller's OpenROAD flow and the datasheet are not built yet (signoff/pending)
 ## Results
 
 The specification's rows as the sign-off run measured them: `.ci/run` on a clean clone of commit
-33f2838 (`make test`: `signoff run signoff/core.toml`, then `signoff run signoff/baglin.toml`),
-which ended `SIGNOFF PASS core` and `SIGNOFF OPEN baglin`; CI's wall time was 5371 s. A row counts
+21af6fe (`make test`: `signoff run signoff/core.toml`, then `signoff run signoff/baglin.toml`),
+which ended `SIGNOFF PASS core` and `SIGNOFF OPEN baglin`; CI's wall time was 5445 s. A row counts
 at every corner (tt; ss at 1.08 V and -20 C; ss at 1.08 V and 85 C; ff at 1.32 V and -20 C) unless
 it says otherwise; code_error also runs ten mismatch seeds at each corner. lna_core is simulated from
 its extracted layout (capacitance only) in every row; every other block from its schematic.
@@ -47,7 +47,7 @@ its extracted layout (capacitance only) in every row; every other block from its
 | noise figure at 2.44 GHz, calibrated code (noise) | at most 4.5 dB | 2.74 dB | ss_hot | 2.08 dB | extracted core | met |
 | S11 over 2.40 to 2.48 GHz (sparam) | at most -8 dB | -11.90 dB | ff_cold | -17.03 dB | extracted core | met |
 | IIP3 at the calibrated code, two-tone (iip3) | at least -6 dBm | -2.99 dBm | ff_cold | -1.70 dBm | extracted core | met |
-| calibrated code within 1 LSB of the core's g3 zero (calcode) | at most 1 LSB | not measured in 2 samples (time-out); the 38 others at least 2.03 to 1323 LSB | all corners | | extracted core | out of reach after three attempts (pending) |
+| calibrated code within 1 LSB of the core's g3 zero (calcode) | at most 1 LSB | not measured in 1 sample (time-out); the 39 others at least 4.15 to 19.95 LSB | all corners | | extracted core | out of reach after three attempts (pending) |
 | calibration time from 95 % supply (whole) | at most 3.2 us | 2.676 us | every corner | 2.676 us | extracted core | met |
 | supply current in hold, tt only (whole) | at most 9 mA | 8.19 mA | tt | 8.19 mA | extracted core | met (the controller's own current is not included) |
 | model IIP3 against transistors, tt only | at most 1.5 dB | not measured | | | | no model yet (pending) |
@@ -71,10 +71,13 @@ LVS on core.toml. core.toml: DRC and LVS clean, 550 fF of extracted wiring, 1416
 
 code_error: every sample that finished ended with the core's g3 of one sign over the five codes
 measured around the calibrated code (zero_in_window = 0), so each printed figure is a lower bound;
-the calibrated codes sit at 0, 15, 27 or 31, because the sense does not follow the replicas' g3
-(doc/failures.md, code_error attempts). Two samples (tt seed 1, ff_cold seed 8) did not finish
+the calibrated codes sit at 0, 7, 15, 19, 27 or 31, because the sense does not follow the replicas'
+g3 (doc/failures.md, code_error attempts); the least lower bound is 4.15 LSB (ff_cold seed 10) and
+the largest 19.95 LSB (ss_cold seed 1), three sigma of the nominal noise_lsb (0.72 at ff_cold to
+5.98 at ss_cold) included. One sample (ff_cold seed 1) stopped in a g3 run and did not finish
 within signoff's 30 minutes. The comparator's untrimmed offset, measured by bisection on the same
-instances as each calibration, lies within -0.53 to +0.78 mV over the tt seeds (comp_offset_mv).
+instances as each calibration, lies within -0.53 to +0.78 mV over the tt seeds and -0.59 to
++0.78 mV over all 39 finished samples (comp_offset_mv).
 
 stability: mu's least value lies at the 0.1 GHz end of the sweep for every corner and code, where
 the series input capacitor makes port 1 nearly lossless and mu is a ratio of two vanishing terms;
