@@ -12,10 +12,13 @@ import argparse
 import concurrent.futures
 import datetime
 import pathlib
-import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from baglin import bench as baglin_bench  # noqa: E402
+
 CONFIG = "signoff/baglin.toml"
 CORNERS = {
     "tt": "tt, 1.2 V, 27 C",
@@ -47,7 +50,6 @@ FIGURES = {
                    ("zero_gap_mv", "replicas' zero above the core's (mV)"),
                    ("failed_measures", "measures not made")],
 }
-LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def run(bench, corner, out, config=CONFIG):
@@ -58,10 +60,7 @@ def run(bench, corner, out, config=CONFIG):
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     figures = {}
     for log in sorted((folder / "spec" / bench / corner).glob("*.log")):
-        for line in log.read_text(errors="replace").splitlines():
-            m = LINE.match(line)
-            if m:
-                figures[m.group(1)] = float(m.group(2))
+        figures.update(baglin_bench.all_figures(log.read_text(errors="replace")))
     return proc.returncode, figures
 
 

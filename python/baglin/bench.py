@@ -54,8 +54,8 @@ def ngspice(deck, folder, name, timeout=3000):
     return log
 
 
-def figures(log, names):
-    """The 'name = number' lines of a log; every name must be there."""
+def all_figures(log):
+    """Every 'name = number' line of a log, by name (a later line wins)."""
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
@@ -64,6 +64,12 @@ def figures(log, names):
                 found[match.group(1)] = float(match.group(2))
             except ValueError:
                 continue
+    return found
+
+
+def figures(log, names):
+    """The 'name = number' lines of a log; every name must be there."""
+    found = all_figures(log)
     missing = [name for name in names if name not in found]
     if missing:
         raise RuntimeError(f"no figure line for {', '.join(missing)}")

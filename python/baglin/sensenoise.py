@@ -9,8 +9,9 @@ The sense deck is a circuit of its own, so under mismatch it would be another ra
 the calibration it is added to; its noise is therefore taken at the corner's nominal models
 (the header's mismatch sections replaced by the plain ones). Every sample at a corner then has
 the same estimate: the first to need it runs the deck, under a file lock, and the others read
-its figures from build/cache/sensenoise/, keyed by the text of the deck, the header and the
-netlist, so a changed deck, corner or cell is run afresh.
+its figures from build/cache/sensenoise/, keyed by the text of the deck, the header, the
+netlist and the project's files the deck includes, so a changed deck, corner or cell is run
+afresh.
 """
 import fcntl
 import hashlib
@@ -59,12 +60,18 @@ def noise_lsb(folder, vdd):
     """noise_lsb (one sigma, LSB) and mv_per_lsb of the sense at this corner, no mismatch."""
     folder = pathlib.Path(folder)
     header = folder / "sense_header.spice"
-    header.write_text(nominal_header(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+    header_text = nominal_header(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
+    header.write_text(header_text)
     deck = deck_text(header)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    # the project's files that the deck includes (spice/cal_sense.spice) are part of the key
+    ours = [line.split(None, 1)[1].strip() for line in deck.splitlines()
+            if line.lower().startswith(".include ")]
+    ours = [path for path in ours if path.startswith(str(bench.ROOT)) and path != netlist]
     key = hashlib.sha256("\n".join([
-        deck.replace(str(header), "HEADER").replace(os.environ["SIGNOFF_NETLIST"], "NETLIST"),
-        header.read_text(),
-        pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), str(vdd)]).encode()).hexdigest()
+        deck.replace(str(header), "HEADER").replace(netlist, "NETLIST"), header_text,
+        pathlib.Path(netlist).read_text(), str(vdd),
+        *[pathlib.Path(path).read_text() for path in ours]]).encode()).hexdigest()
     CACHE.mkdir(parents=True, exist_ok=True)
     record = CACHE / f"{key[:20]}.json"
     with open(CACHE / f"{key[:20]}.lock", "w") as lock:
