@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all rtl logic layout layout-rules layout-png pytest signoff signoff-core test main \
-	bench crossings blocks clean
+	bench crossings blocks flow clean
 
 all: main
 
@@ -24,6 +24,11 @@ build/rtl/baglin_cal_cosim.vvp: rtl/baglin_cal.sv benches/cosim/baglin_cal_cosim
 
 logic:
 	bash benches/logic.sh
+
+# the controller from RTL to a routed layout (ORFS, ihp-sg13g2); refreshes flow/hold_current.txt,
+# the controller's hold current that the whole bench adds to idd_hold
+flow:
+	bash flow/run.sh build/flow/run --update
 
 # the drawn core: GDS in build/, the project's own LU.b and wide-spacing check, the PNG
 layout: $(GDS)

@@ -11,6 +11,18 @@ PIN = -30.0              # dBm, available from the 100 ohm differential source
 T_TONE = 3.6e-6          # the tone starts well after done
 T_SETTLE = 10e-9
 N_SAMPLE = 6000         # samples in the window
+# The controller runs in Icarus, so the transient holds no current of its own; its current in
+# hold comes from the OpenROAD flow's power report at the typical corner (flow/run.sh writes this
+# file; the flow bench checks it against a fresh run) and is added to the transient's figure.
+CTL_HOLD = pathlib.Path(__file__).resolve().parents[1] / "flow" / "hold_current.txt"
+
+
+def controller_hold_ma():
+    """The controller's supply current in hold, from the flow's committed power figure."""
+    found = bench.all_figures(CTL_HOLD.read_text())
+    if "ctl_hold_ua" not in found:
+        raise RuntimeError(f"no ctl_hold_ua line in {CTL_HOLD}")
+    return found["ctl_hold_ua"] * 1e-3
 
 
 def main():
@@ -62,7 +74,10 @@ def main():
     pout = twotone.dbm(amp[k], 100.0)
     print(f"cal_code = {int(round(found['cal_code']))}")
     print(f"cal_time_us = {found['cal_time_us']:.4f}")
-    print(f"idd_hold_ma = {found['idd_hold_ma']:.4f}")
+    ctl_ma = controller_hold_ma()
+    print(f"idd_hold_analog_ma = {found['idd_hold_ma']:.4f}")
+    print(f"ctl_hold_ma = {ctl_ma:.5f}")
+    print(f"idd_hold_ma = {found['idd_hold_ma'] + ctl_ma:.4f}")
     print(f"gain_db = {pout - PIN:.4f}")
 
 

@@ -240,6 +240,12 @@ module tb_baglin_cal;
                            input integer hold_clocks, input integer mode);
     integer e0, s0, clocks;
     logic [4:0] held;
+`ifdef GATE_NETLIST
+    // In a zero-delay gate netlist a release in the edge's own time step is decided by the order
+    // of delta cycles through the cell models, as silicon may go either way: 1 ps off the edge.
+    if (mode == REL_SAME_BEFORE) mode = REL_1PS_BEFORE;
+    else if (mode == REL_SAME_AFTER) mode = REL_1PS_AFTER;
+`endif
     e0 = cycle_errors;
     s0 = strobe_seen;
     calibrations = calibrations + 1;

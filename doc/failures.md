@@ -296,3 +296,19 @@ vector used across resets is declared before the first analysis, under names tha
 functions.
 
 **In a B-source `v(x)^3` is |v|^3**, an even function. Fix: `v*v*v` where a known cubic is written.
+
+## Controller flow
+
+**The logic bench failed on the synthesised netlist** (4 failures: done one clock late, 41 cycles
+off the sequence, 5 decisions on an unknown comparator) where it passed on the RTL and on the final
+netlist. Cause: the two releases of rst_n in the clock edge's own time step; in a zero-delay gate
+netlist the kit's cell models invert RESET_B before their UDP, so whether that edge counts depends on
+the order of delta cycles (the final netlist has a buffer on rst_n and the order flips). Silicon
+resolves such a release either way through the two-flop synchroniser, and the release times 1 ps
+either side of an edge are already tested. Fix: tb_baglin_cal.sv, compiled with GATE_NETLIST (the
+flow bench only), moves those two releases 1 ps off the edge; the RTL run is unchanged.
+
+**report_power counts a register's clock power twice.** The kit's Liberty gives sg13g2_dfrbpq_1's
+CLK pin conditional internal-power groups and one without a condition, for the states the others
+leave out; OpenSTA adds that one in full on top of the conditional ones, so each register reads
+about 1.0 uW at 20 MHz where weighting it by the uncovered states gives about 0.55 uW. Not mended: ctl_hold_ua stays the figure from report_power, an upper bound.

@@ -77,3 +77,20 @@ ngspice expands `$ROOT` in `.include` paths but not inside a `.model` card, and 
 
 The whole loop on transistors (sense, comparator and all) is the calcode and whole benches of
 signoff/baglin.toml; `make bench B=whole` runs one at typical.
+
+## Flow
+
+`bash flow/run.sh RUN_DIR [--update]` takes `rtl/baglin_cal.sv` through the kit's stock OpenROAD
+flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2) with `flow/config.mk` and `flow/constraint.sdc`:
+50 ns clock, 5 % derate early and late on cells and nets, timing repaired at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, two cores. All output goes under RUN_DIR.
+It then reads the routed design (6_final.odb and its SPEF) in OpenROAD one corner at a time
+(`flow/report.tcl`) for the worst setup and hold slack, and at the typical Liberty for the supply
+current in hold: clock running at 20 MHz, no toggles on the inputs or the register outputs, the
+reset synchroniser's outputs high. `--update` writes that current to `flow/hold_current.txt`,
+which the whole bench adds to its idd_hold.
+
+`bash benches/flow.sh` (the flow bench of signoff/baglin.toml) runs the flow in its own folder and
+prints setup_slack_ns, hold_slack_ns (worst of both corners), route_violations, gate_failures and
+gate_unknown_outputs (the logic bench on the synthesised and on the final gate netlist with the
+kit's cell models, summed), ctl_hold_ua and hold_current_excess_pct against the committed file.
