@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all rtl logic layout layout-rules layout-png pytest signoff signoff-core test main \
-	bench crossings blocks flow clean
+	bench crossings blocks flow records clean
 
 all: main
 
@@ -74,6 +74,12 @@ crossings: rtl layout
 # recorded in doc/blocks.md (outside CI)
 blocks: rtl layout
 	$(PYTHON) benches/blocks.py --out doc/blocks.md --jobs $(JOBS)
+
+# the model's records at the sign-off corners and over temperature at tt, with the model's
+# parameters from block simulations at each, into doc/records.md and build/records/records.json
+# (outside CI)
+records: rtl layout
+	$(PYTHON) benches/records.py --collect --jobs 2
 
 clean:
 	rm -rf build

@@ -312,3 +312,38 @@ flow bench only), moves those two releases 1 ps off the edge; the RTL run is unc
 CLK pin conditional internal-power groups and one without a condition, for the states the others
 leave out; OpenSTA adds that one in full on top of the conditional ones, so each register reads
 about 1.0 uW at 20 MHz where weighting it by the uncovered states gives about 0.55 uW. Not mended: ctl_hold_ua stays the figure from report_power, an upper bound.
+
+## Model
+
+The Verilog-A model (model/baglin_lna.va) and its fits (python/baglin/modelfit.py), tried against
+the transistors at tt, code 16, one level of -30 dBm a tone (transistors: IIP3 -1.71 dBm, gain
+13.70 dB).
+
+**The cascode's cubic had a second DC solution.** The fitted i = c1 w + c2 w^2 + c3 w^3 of the
+cascode turns over near w = -0.4 V, and the operating point landed there, where its slope is
+negative: X swung twice as far as on the transistors and the model's IIP3 was -4.21 dBm. Fix: each
+drive of a series passes unchanged within the span it was fitted over and bends flat beyond it
+(`held` in the model), so the DC solution is unique. Compression beyond those spans is the model's,
+not the transistors'.
+
+**X swung 30 % less than on the transistors.** The model had no path from the output to X, but the
+output swings about five times vgs and M2's output conductance (1.7 mS) carries part of it to X.
+Fix: gds2 and Cdx from the output to X, fitted from v_X / v_out with the main pair's gates held
+(core alone, .ac); the cascode's own c1 is the DC slope less gds2. IIP3 moved from +0.38 to
+-1.52 dBm.
+
+**Cgd3 was fitted with the other side's X taken as ground.** X is about 28 ohm against Cp's 16 ohm
+at 2.44 GHz, so the canceller gate's divider is lossy and Cgd3 came out at 249 fF instead of
+176 fF; the extra Miller capacitance detuned the output tank and the gain was 0.9 dB low. Fix: the
+gate's admittance includes Cp in series with X's own admittance (y_X less its Cp branch). Gain
+13.48 dB, IIP3 -1.31 dBm.
+
+**The model's quasi-static g3 left out gds2.** At code 15 the model's own core g3 came out at
+-3.56 mA/V3 against -4.62 mA/V3 on the transistors (coreg3's stepped transient), because the
+quasi-static sum took the cascode's slope as c1 alone, while the output held at vdd adds gds2 to
+it. Fix: c1 + gds2. The model gives -4.45 mA/V3, and its g3 zero at tt moved from code 18.9 to 20.3.
+
+**X's span bent IM3 from -25 dBm.** With the gate swept over +-0.1 V, X moved only +-58 mV, and the
+two tones at -25 dBm each drove X past that span: IM3 rose by 12.8 dB for 2.5 dB of input. Fix:
+the gate is swept over +-0.2 V with the series still fitted within +-0.1 V, and each span is cut
+where its series would stop rising. IM3 now rises 3 dB a dB up to -22.5 dBm (doc/records.md).
