@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/baglin.toml
-BENCHES := sparam stab noise iip3 calcode whole logic sensestab sense step_gen
+BENCHES := sparam stab noise iip3 calcode whole logic sensestab sense step_gen flow model
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 GDS := build/gds/lna_core.gds
@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all rtl logic layout layout-rules layout-png pytest signoff signoff-core test main \
-	bench crossings blocks flow records clean
+	bench crossings blocks flow records datasheet curves clean
 
 all: main
 
@@ -61,6 +61,7 @@ main: rtl layout
 	  echo "== $$b at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$b --corner $(CORNER) --samples 0 --out build/main/$$b || exit 1; \
 	done
+	$(MAKE) datasheet
 
 bench: rtl layout
 	signoff sim $(CONFIG) $(B) --corner $(CORNER) --out build/bench/$(B)
@@ -80,6 +81,15 @@ blocks: rtl layout
 # (outside CI)
 records: rtl layout
 	$(PYTHON) benches/records.py --collect --jobs 2
+
+# doc/datasheet.md from the sign-off reports (build/signoff), the typical runs (build/main),
+# the model's records and the committed plots; missing figures are written "not in this run"
+datasheet:
+	PYTHONPATH=python $(PYTHON) -m baglin.datasheet
+
+# the datasheet's plots at tt through signoff sim (outside CI): build/curves, doc/datasheet
+curves: layout
+	$(PYTHON) benches/curves.py
 
 clean:
 	rm -rf build

@@ -9,8 +9,9 @@ from baglin import bench, calrun, noisefig, wrdata  # noqa: E402
 F0 = 2.44e9
 
 
-def noise_deck(vdd, code, canceller=True):
-    """.noise at F0 of the IP in hold; the load is noiseless, as a two-port's NF asks."""
+def noise_deck(vdd, code, canceller=True, sweep=f"lin 3 {F0 - 1e6} {F0 + 1e6}"):
+    """.noise over sweep (at F0 by default) of the IP in hold; the load is noiseless, as a
+    two-port's NF asks."""
     return f"""* BAGLIN NF, code {code}, canceller {'on' if canceller else 'off'}
 {bench.prelude()}{bench.hold(vdd, code, canceller)}
 * floating 100 ohm differential source; noiseless DC returns and load
@@ -22,7 +23,7 @@ rsn sn rfin_n 50
 rlp rfout_p 0 50 noisy=0
 rln rfout_n 0 50 noisy=0
 .control
-noise v(rfout_p,rfout_n) vs lin 3 {F0 - 1e6} {F0 + 1e6}
+noise v(rfout_p,rfout_n) vs {sweep}
 setplot noise1
 wrdata nf.dat inoise_spectrum
 .endc

@@ -178,8 +178,8 @@ def write(corners, temps, misses, out, doc):
                "corners": {c: {k: p[k] for k in ("code", "iip3_dbm", "gain_db")}
                            for c, p in corners.items()},
                "im3_vs_pin": None if sweep is None else {
-                   k: sweep[k] for k in ("pin_dbm", "pout_dbm", "im3_dbm", "p1db_in_dbm",
-                                         "iip3_dbm")},
+                   k: sweep[k] for k in ("code", "pin_dbm", "pout_dbm", "im3_dbm",
+                                         "p1db_in_dbm", "iip3_dbm")},
                "code_vs_temp": {"temp_c": [p["temp_c"] for p in temps],
                                 "code": [p["zero_code"] for p in temps]},
                "misses": misses}

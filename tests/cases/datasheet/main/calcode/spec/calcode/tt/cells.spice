@@ -1,0 +1,3 @@
+* The cells of bench calcode
+* lna_core, extracted by Magic
+* coil
