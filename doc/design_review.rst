@@ -15,6 +15,9 @@ simulated from its schematic. The figures quoted are those of the sign-off run r
 README (Results), unless a row names another run. signoff runs only the benches that a row reads:
 sense, step_gen, replica_g3 and lag did not run in it; "blocks" is ``make blocks``, which runs them
 at the four sign-off corners without mismatch and writes doc/blocks.md.
+The model bench runs at tt only (row model_iip3); the flow bench runs once, with no corner (the
+flow's own slow and fast corners). "records" is ``make records``, the model at every corner and
+over temperature, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +59,9 @@ at the four sign-off corners without mismatch and writes doc/blocks.md.
      - No level above code 31; the search truncates
      - medium
      - Replica tap half an LSB below the core tap; keep a bit while g3 < 0
-     - logic bench: zeros at k + 0.3 and k + 0.7 give the nearest code; handled
+     - logic bench: zeros at k + 0.3 and k + 0.7 give the nearest code; the planted fault
+       tests/faults/search_polarity.patch (a bit kept on the wrong comparator polarity) is a
+       [[fault]] caught by logic_bench; handled
    * - DR-6
      - Pass gates off at mid-supply; vcr too slow with Cp on it
      - high
@@ -92,8 +97,13 @@ at the four sign-off corners without mismatch and writes doc/blocks.md.
    * - DR-11
      - A g1/g3 model cannot hold 1.5 dB near the null
      - medium
-     - Model with g1, g2, g3 behind Cgs, Lg, Ls
-     - none: the model is not built (signoff/pending, model)
+     - Model (model/baglin_lna.va, doc/model.md) with each side's g1, g2, g3 behind its Cgs,
+       Lg and Ls, and the canceller's own series driven from X through the Cp divider; every
+       parameter fitted from block simulations at the bench's corner, none from a two-tone
+     - model bench in CI (row model_iip3 at tt: the model's two-tone IIP3 against the
+       transistors' at the calibrated code); tests/test_modelfit.py checks the fits on known
+       answers; the planted fault tests/faults/ls_decimal_slip.patch (Ls typed 6.5 nH for
+       0.65 nH) is a [[fault]] caught by the gain row
    * - DR-12
      - A .dc sweep shows no canceller g3 (Cp open at DC)
      - high
@@ -150,9 +160,10 @@ at the four sign-off corners without mismatch and writes doc/blocks.md.
    * - RV-2
      - The RF IM3 is not the DC g3
      - later (stretch)
-     - None yet: a contributor breakdown comes with the stretch work; the model must carry g2
-       through Ls
-     - iip3 in CI prints improvement_db (the stretch row); open
+     - The model carries g2 through Ls (DR-11); its records (``make records``, doc/records.md)
+       give IIP3 and gain against code at every corner, IM3 against input power and the g3
+       zero against temperature. The contributor breakdown belongs to the stretch work
+     - iip3 in CI prints improvement_db (the stretch row); model bench in CI; open
    * - RV-3
      - The two-tone settles 30 ns against time constants near 1 us
      - none
@@ -191,4 +202,6 @@ at the four sign-off corners without mismatch and writes doc/blocks.md.
      - high
      - Six slot clocks and two overlapped clocks (strobe, reset, next code, pre) a decision;
        vcr settles in the two clocks of pre
-     - whole in CI (cal_time_us); dac_settle row; logic bench
+     - whole in CI (cal_time_us); dac_settle row; logic bench, also on the routed gate
+       netlists (flow bench: gate_bench, gate_reset); flow bench in CI (slack_setup,
+       slack_hold and route at 20 MHz, slow and fast corners, 5 % derate)

@@ -12,9 +12,12 @@ comparator, and a binary search in SystemVerilog picks the code, holds it and po
 calibration down.
 
 Every block exists on transistors; the core (lna_core) is drawn (layout/lna_core.py), DRC and LVS
-clean, and every bench simulates its extracted netlist. The calibration's sense does not yet find
-the core's g3 zero (code_error, in signoff/pending with its three attempts); the Verilog-A model, the
-controller's OpenROAD flow and the datasheet are not built yet (signoff/pending).
+clean, and every bench simulates its extracted netlist. The controller runs through the kit's
+OpenROAD flow (flow/), and its self-checking bench also runs on the routed gate netlists. A
+Verilog-A model of the lna (model/baglin_lna.va) takes its parameters from block simulations at the
+same corner and is judged against the transistors at the calibrated code. doc/datasheet.md is
+generated from the sign-off run (`make datasheet`). The calibration's sense does not yet find the
+core's g3 zero (code_error, in signoff/pending with its three attempts).
 
 ```
  rfin_p ─Cin─Lg─┐               ┌──────────── lna_core (drawn) ───────┐        Ld to vdd
@@ -106,13 +109,17 @@ measured.
 
 ## Set-up
 
-You need the tools that this machine has on its path: ngspice 45 with XSPICE and OSDI, Icarus
-Verilog 13, KLayout 0.30 with its Python module, Python 3 with NumPy (pytest and matplotlib for the
-tests), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, which
-this project needs and does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed
-off; this tree ends `SIGNOFF OPEN` while signoff/pending has rows.
+You need the tools that this machine has on its path: ngspice 45 with XSPICE and OSDI, OpenVAF
+(the model), Icarus Verilog 13, Yosys and OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`
+(default /opt/orfs/flow; the controller's flow), KLayout 0.30 with its Python module, Python 3
+with NumPy and matplotlib (pytest for the tests), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`, the sign-off command, which this project needs and does not contain. Only a run
+whose last line reads `SIGNOFF PASS` is signed off; this tree ends `SIGNOFF OPEN` while
+signoff/pending has rows.
 
-Main job, the typical benches (the drawn core, then each bench at tt, the whole circuit included):
+Main job, the typical benches and the datasheet (the drawn core, then each bench at tt, the whole
+circuit, the controller's flow and the model included, then `make datasheet`, which writes
+doc/datasheet.md from whatever runs are in build/):
 
     make main
 
@@ -124,7 +131,12 @@ the whole sign-off run at every corner):
 `make bench B=calcode CORNER=ss_cold` runs one bench at one corner. Outside CI: `make crossings`
 runs each block's shortest bench at the crossings of signoff/crossings.toml and writes
 doc/crossings.md; `make blocks` runs lag, sense, step_gen and replica_g3 at the four sign-off
-corners and writes doc/blocks.md; `make layout-png` redraws doc/lna_core_layout.png.
+corners and writes doc/blocks.md; `make records` runs the model at every corner and over
+temperature and writes doc/records.md and build/records/records.json; `make curves` runs the
+datasheet's curves at tt (gain, S11 and NF against frequency on the transistors; the two-tone
+sweep and IIP3 against code from the model's records) into doc/datasheet/; `make flow` runs the
+controller's flow and refreshes flow/hold_current.txt; `make datasheet` regenerates
+doc/datasheet.md; `make layout-png` redraws doc/lna_core_layout.png.
 
 ## Blocks
 
@@ -166,6 +178,9 @@ holds while the comparator decides.
 | dac | deck | LSB, DNL, vcr offset, output resistance, the replica gate's settling on vcr |
 | strongarm | deck | decisions, glitches, decision time, hold current |
 | lag | benches/lag.py | lag_deg: the canceller gate's phase lag against the main pair's gate-source voltage at 2.44 GHz (schematic core) |
+| model | benches/model.py | model_iip3_dbm, transistor_iip3_dbm and iip3_error_db: the model's parameters fitted from block simulations at the corner (python/baglin/modelfit.py), the model compiled by OpenVAF, the two-tone at the calibrated code on the model and on the transistors (doc/model.md) |
+| flow | flow/run.sh | setup_slack_ns, hold_slack_ns and route_violations of the routed controller (slow and fast corners, 5 % derate, 20 MHz); gate_failures and gate_unknown_outputs of the logic bench on the routed gate netlists; hold_current_excess_pct of flow/hold_current.txt against the run's power report |
+| records, records_temp, curves | benches/records.py, benches/curves.py | no row: `make records` and `make curves` (outside CI) |
 | core (core.toml) | deck | core_gain: the extracted core alone with ideal bias and the lna's coils |
 
 The benches that need the calibrated code calibrate the whole circuit on transistors first, with the
@@ -189,7 +204,8 @@ g3 that calcode reads inside the calibration run is that circuit's (extracted co
 
 ## Documents
 
-doc/design_review.rst holds the review table (the failing case, its severity, the fix and the run
-that covers it); doc/failures.md the design failures met; doc/logic.md the controller's sequence;
-doc/crossings.md the crossings; doc/blocks.md the block benches at the sign-off corners;
-doc/lna_core_layout.png the drawn core.
+doc/datasheet.md is the datasheet, generated from the sign-off run; doc/design_review.rst holds the
+review table (the failing case, its severity, the fix and the run that covers it); doc/failures.md
+the design failures met; doc/logic.md the controller's sequence and flow; doc/model.md the model
+and its fit; doc/records.md the model's records; doc/crossings.md the crossings; doc/blocks.md the
+block benches at the sign-off corners; doc/lna_core_layout.png the drawn core.
