@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all rtl logic layout layout-rules layout-png pytest signoff signoff-core test main \
-	bench crossings blocks flow records datasheet curves clean
+	bench crossings blocks flow records breakdown datasheet curves clean
 
 all: main
 
@@ -81,6 +81,12 @@ blocks: rtl layout
 # (outside CI)
 records: rtl layout
 	$(PYTHON) benches/records.py --collect --jobs 2
+
+# the IIP3 contributors at tt and the stretch row's attempts at tt, ss_cold, ss_hot and ff_cold,
+# on the model with its parameters from block simulations at each, into doc/breakdown.md
+# (outside CI)
+breakdown: rtl layout
+	$(PYTHON) benches/breakdown.py --collect --jobs 2
 
 # doc/datasheet.md from the sign-off reports (build/signoff), the typical runs (build/main),
 # the model's records and the committed plots; missing figures are written "not in this run"

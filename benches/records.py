@@ -128,8 +128,8 @@ def temp_part():
     print(f"zero_code = {zero:.4f}")
 
 
-def run(bench_name, corners, out, jobs, at=None):
-    """signoff sim of one records bench; its exit code and the parts it wrote."""
+def run(bench_name, corners, out, jobs, at=None, part=PART):
+    """signoff sim of one bench; its exit code and the parts (JSON files named part) it wrote."""
     folder = out / bench_name
     cmd = ["signoff", "sim", CONFIG, bench_name, "--corner", ",".join(corners), "--samples", "0",
            "-j", str(jobs), "--out", str(folder)]
@@ -139,7 +139,7 @@ def run(bench_name, corners, out, jobs, at=None):
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     (out / f"{bench_name}.log").write_text(proc.stdout + proc.stderr)
     print(proc.stdout[-2000:], flush=True)
-    parts = [json.loads(p.read_text()) for p in sorted(folder.rglob(PART))]
+    parts = [json.loads(p.read_text()) for p in sorted(folder.rglob(part))]
     return proc.returncode, parts
 
 
@@ -165,14 +165,19 @@ def collect(out, jobs):
     return corners, temps, misses
 
 
-def write(corners, temps, misses, out, doc):
+def run_stamp(target):
+    """'make TARGET on commit ..., time', saying so when the tree had uncommitted changes."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    run_text = (f"make records on commit {commit}" + (" with uncommitted changes" if dirty else "")
-                + f", {stamp}")
+    return (f"make {target} on commit {commit}" + (" with uncommitted changes" if dirty else "")
+            + f", {stamp}")
+
+
+def write(corners, temps, misses, out, doc):
+    run_text = run_stamp("records")
     sweep = corners.get("tt", {}).get("im3_vs_pin")
     records = {"source": "model", "run": run_text,
                "corners": {c: {k: p[k] for k in ("code", "iip3_dbm", "gain_db")}

@@ -7,6 +7,7 @@ inout rfin_p, rfin_n, rfout_p, rfout_n, vbn, vcas, vcb, vdd, vss;
 electrical rfin_p, rfin_n, rfout_p, rfout_n, vbn, vcas, vcb, vdd, vss;
 electrical ap, an, lgp, lgn, gp, gn, sp, sn, lsp, lsn;
 electrical xa, xb, g3a, g3b, op, on, ldp, ldn;
+electrical tsp, tsn, xca, xcb, xm;
 
 // Defaults are the fit at tt, code 15. The benches set every parameter from their own block
 // runs at their corner.
@@ -61,6 +62,17 @@ parameter real rb = 324e3 from (0:inf);
 parameter real cop = 0.231e-12 from [0:inf);
 parameter real gop = 0.12e-3 from [0:inf);
 
+// design-study elements, left out at their defaults (ctrap = cxb = cn = 0): a series trap
+// from each source to vss, a coil behind a DC block from xa to xb, and a capacitor from each
+// canceller gate to the other side's output that neutralises Cgd3
+parameter real ctrap = 0 from [0:inf);
+parameter real ltrap = 1e-9 from (0:inf);
+parameter real rtrap = 0 from [0:inf);
+parameter real cxb = 0 from [0:inf);
+parameter real lx = 1e-9 from (0:inf);
+parameter real rlx = 0 from [0:inf);
+parameter real cn = 0 from [0:inf);
+
 // ranges over which the series were fitted
 parameter real vspan = 0.1 from (0:inf);
 parameter real wspan = 0.058 from (0:inf);
@@ -112,6 +124,31 @@ analog begin
     I(lsp, vss) <+ V(lsp, vss) / rls;
     I(lsn, vss) <+ V(lsn, vss) / rls;
 
+    // source traps; their nodes are tied to vss through 1 ohm when left out
+    if (ctrap > 0) begin
+        I(sp, tsp) <+ ctrap * ddt(V(sp, tsp));
+        I(sn, tsn) <+ ctrap * ddt(V(sn, tsn));
+        V(tsp, vss) <+ ltrap * ddt(I(tsp, vss)) + rtrap * I(tsp, vss);
+        V(tsn, vss) <+ ltrap * ddt(I(tsn, vss)) + rtrap * I(tsn, vss);
+    end else begin
+        I(tsp, vss) <+ V(tsp, vss);
+        I(tsn, vss) <+ V(tsn, vss);
+    end
+
+    // coil across X, as two halves from xa and xb to its centre tap xm, each behind half of
+    // the DC block; no DC reaches xm, so it is held at vss through 1 Mohm
+    if (cxb > 0) begin
+        I(xa, xca) <+ 2 * cxb * ddt(V(xa, xca));
+        I(xb, xcb) <+ 2 * cxb * ddt(V(xb, xcb));
+        V(xca, xm) <+ 0.5 * (lx * ddt(I(xca, xm)) + rlx * I(xca, xm));
+        V(xcb, xm) <+ 0.5 * (lx * ddt(I(xcb, xm)) + rlx * I(xcb, xm));
+        I(xm, vss) <+ V(xm, vss) / 1e6;
+    end else begin
+        I(xca, vss) <+ V(xca, vss);
+        I(xcb, vss) <+ V(xcb, vss);
+        I(xm, vss) <+ V(xm, vss);
+    end
+
     // main pair: i = g1 v + g2 v^2 + g3 v^3 from X to the source
     I(xa, sp) <+ g1 * va + g2 * va * va + g3 * va * va * va;
     I(xb, sn) <+ g1 * vb + g2 * vb * vb + g3 * vb * vb * vb;
@@ -133,6 +170,8 @@ analog begin
     I(g3b, vss) <+ cgc * ddt(V(g3b, vss));
     I(g3a, op) <+ cgd3 * ddt(V(g3a, op));
     I(g3b, on) <+ cgd3 * ddt(V(g3b, on));
+    I(g3a, on) <+ cn * ddt(V(g3a, on));
+    I(g3b, op) <+ cn * ddt(V(g3b, op));
     I(op, vss) <+ k1 * ua + k2 * ua * ua + k3 * ua * ua * ua;
     I(on, vss) <+ k1 * ub + k2 * ub * ub + k3 * ub * ub * ub;
 

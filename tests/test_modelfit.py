@@ -189,6 +189,18 @@ def test_model_card_needs_every_parameter():
         modelfit.model_card("m1", params)
 
 
+def test_model_card_writes_study_elements_only_when_given():
+    params = {key: 1.0 for key in modelfit.CARD_ORDER}
+    assert "cn=" not in modelfit.model_card("m1", params)
+    params.update(cn=2e-13, cxb=2e-11)
+    card = modelfit.model_card("m1", params)
+    assert " cn=2e-13" in card and " cxb=2e-11" in card and "ctrap" not in card
+    assert card.count("=") == len(modelfit.CARD_ORDER) + 2
+    params["cn"] = float("inf")
+    with pytest.raises(ValueError):
+        modelfit.model_card("m1", params)
+
+
 def bare_params(**changes):
     params = {key: 0.0 for key in modelfit.CARD_ORDER}
     params.update(g1=G1, g2=G2, g3=G3, c1=0.036, cp=4e-12, cgc=1e-12, rls=0.0)
@@ -212,6 +224,17 @@ def test_quasi_static_canceller_adds_positive_g3():
     x = G1 * 0.005 / 0.036 * 0.8              # gate drive of side a for v = 0.01
     assert idiff[0] == pytest.approx(G1 * 0.01 + 2 * k3 * x ** 3, rel=1e-9)
     assert idiff[1] == pytest.approx(-idiff[0], rel=1e-12)
+
+
+def test_quasi_static_neutralising_capacitor_loads_the_gate_as_cgc_does():
+    # at DC the outputs are held, so Cn divides the gate drive exactly as Cgc would
+    v = np.array([0.02, -0.05, 0.08])
+    base = dict(g2=0.0, k2=0.004, k3=0.1, gds2=0.002, cgd3=0.2e-12)
+    with_cn = modelfit.quasi_static_current(bare_params(cn=0.3e-12, **base), v)
+    as_cgc = modelfit.quasi_static_current(bare_params(cgc=1.3e-12, **base), v)
+    without = modelfit.quasi_static_current(bare_params(**base), v)
+    assert with_cn == pytest.approx(as_cgc, rel=1e-12)
+    assert not with_cn == pytest.approx(without, rel=1e-6)
 
 
 def test_p1db_on_a_known_compression():

@@ -9,6 +9,7 @@ CARD_ORDER = ["cin", "lg", "rlg", "rg", "cex", "ls", "rls", "ld", "rld", "cout",
               "g1", "g2", "g3", "cgs", "vgs2", "c1", "c2", "c3", "cx", "gds2", "cdx",
               "k1", "k2", "k3", "cp", "cgc", "cgd3", "rb", "cop", "gop",
               "vspan", "wspan", "uspan"]
+STUDY_ORDER = ["ctrap", "ltrap", "rtrap", "cxb", "lx", "rlx", "cn"]     # written only when given
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.I)
@@ -250,14 +251,18 @@ def lna_passives(lna_text, core_text, coil_text):
 
 
 def model_card(name, params, module="baglin_lna"):
-    """A .model line for the OSDI module; every parameter must be given and finite."""
+    """A .model line for the OSDI module; every parameter must be given and finite.
+
+    The design-study elements (STUDY_ORDER) are written only when params holds them.
+    """
     missing = [key for key in CARD_ORDER if key not in params]
     if missing:
         raise ValueError(f"model parameters missing: {', '.join(missing)}")
-    bad = [key for key in CARD_ORDER if not math.isfinite(params[key])]
+    keys = CARD_ORDER + [key for key in STUDY_ORDER if key in params]
+    bad = [key for key in keys if not math.isfinite(params[key])]
     if bad:
         raise ValueError(f"model parameters not finite: {', '.join(bad)}")
-    body = " ".join(f"{key}={params[key]:.9g}" for key in CARD_ORDER)
+    body = " ".join(f"{key}={params[key]:.9g}" for key in keys)
     return f".model {name} {module} {body}"
 
 
@@ -281,7 +286,7 @@ def quasi_static_current(params, v):
     """The model's differential output current for a differential gate step v, quasi-static.
 
     Coils are shorts (their series R kept), capacitors open except Cp, which divides the
-    other side's X step onto the canceller's gate against Cgc and Cgd3, as in the core's own
+    other side's X step onto the canceller's gate against Cgc, Cgd3 and Cn, as in the core's own
     quasi-static g3 measurement (gates at vbn +- v/2, output currents in the drain coils).
     """
     p = params
@@ -302,7 +307,7 @@ def quasi_static_current(params, v):
     slope = p["c1"] + p["gds2"]
     w_a = _solve_cubic(i_a, slope, p["c2"], p["c3"], "cascode of side a")
     w_b = _solve_cubic(i_b, slope, p["c2"], p["c3"], "cascode of side b")
-    share = p["cp"] / (p["cp"] + p["cgc"] + p["cgd3"])
+    share = p["cp"] / (p["cp"] + p["cgc"] + p["cgd3"] + p.get("cn", 0.0))
     u_a, u_b = -share * w_b, -share * w_a
     out_a = i_a + _cubic(u_a, p["k1"], p["k2"], p["k3"])
     out_b = i_b + _cubic(u_b, p["k1"], p["k2"], p["k3"])

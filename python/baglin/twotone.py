@@ -77,6 +77,34 @@ def two_tone(t, v, f1, f2, window, pin_dbm, r_load=100.0, min_snr_db=20.0):
                 floor_dbm=dbm(floor, r_load))
 
 
+def im3_phasors(t, v, f1, f2, window):
+    """Complex IM3 products of v(t), each referred to the phases of the tones that make it.
+
+    The product at 2 f1 - f2 is divided by the unit phasor of the tones' 2 phi1 - phi2 (and the
+    one at 2 f2 - f1 by that of 2 phi2 - phi1), so that the result does not depend on where the
+    window starts, and two runs with the same tones can be added and compared.
+    Returns (lower, upper) as complex peak amplitudes.
+    """
+    _positive(f1=f1, f2=f2, window=window)
+    if not (f2 > f1 and 2 * f1 > f2):
+        raise ValueError(f"tones need f1 < f2 < 2 f1, not {f1}, {f2}")
+    spectrum(t, v, window)                    # checks the record and its sampling
+    k1 = _whole(f1 * window, "periods of f1")
+    k2 = _whole(f2 * window, "periods of f2")
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    n = _whole(window / ((t[-1] - t[0]) / (t.size - 1)), "samples")
+    bins = 2 * np.fft.rfft(v[-n:]) / n
+    if 3 * k2 >= bins.size:
+        raise ValueError("sampling too coarse for the IM3 products")
+    tone1, tone2 = bins[k1], bins[k2]
+    if not (abs(tone1) > 0 and abs(tone2) > 0):
+        raise ValueError("a tone is missing from the record")
+    unit1, unit2 = tone1 / abs(tone1), tone2 / abs(tone2)
+    lower = bins[2 * k1 - k2] / (unit1 ** 2 * np.conj(unit2))
+    upper = bins[2 * k2 - k1] / (unit2 ** 2 * np.conj(unit1))
+    return complex(lower), complex(upper)
+
+
 def iip3_from_levels(pin, pout, im3):
     """IIP3 from two or more input levels: slope-1 and slope-3 lines.
 

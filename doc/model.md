@@ -22,6 +22,15 @@ Side a is shown. Side b is the same with a and b, p and n exchanged.
 | output | op | Cop and gop (to vdd), Ld with rld from vdd, Cout to rfout_p |
 | wire loads | | the lna's estimated wire capacitors at rfin, a, g, s, op and rfout |
 
+Three elements are for design studies and are left out at their defaults. They carry no
+transistor fit. benches/breakdown.py sets them to try changes of the drawn core.
+
+| element | parameters | connection |
+|---|---|---|
+| source trap | ctrap (0 leaves it out), ltrap, rtrap | ctrap in series with ltrap and rtrap from sp to vss (and sn) |
+| coil across X | cxb (0 leaves it out), lx, rlx | lx with its loss rlx behind a DC block cxb from xa to xb, built as two halves meeting at a centre tap |
+| neutralising capacitor | cn | from g3a to on and from g3b to op, across from Cgd3 |
+
 Because g2 acts through Ls, the second-order products at 2f0 and at f2 - f1 return to the gate and
 make IM3 of their own, which a g1 and g3 transconductor cannot show near the canceller's null.
 
@@ -74,6 +83,16 @@ point at that code.
 ss_hot and ff_cold, IM3 and output power against input power at tt, and the code of the
 model's g3 zero from -20 to 85 C. The results go to doc/records.md and
 build/records/records.json, which the datasheet reads.
+
+## IIP3 breakdown
+
+`make breakdown` runs benches/breakdown.py at tt, ss_cold, ss_hot and ff_cold. It fits the model
+at each corner as the records do, then runs two-tones of the model alone. At tt it removes or
+changes each nonlinear term and the X node's loading in turn, and at every corner it tries the
+stretch row's three design changes. The results and their run go to doc/breakdown.md. Before
+each design is used, the bench checks the compiled model against the same equations typed out as
+a linear SPICE netlist (AC at 2.44 GHz) and checks that a balanced drive gives a balanced
+response at every internal node (Design failures, Model).
 
 ## What the model leaves out
 
