@@ -153,17 +153,20 @@ over temperature, outside CI.
      - The canceller's gate lags the main pair's gate-source voltage at 2.44 GHz, so RF IM3 can
        cancel only in part
      - later (stretch)
-     - None yet: the redesign (drive in phase, X pole at 3 f0) changes the drawn core and is
-       later work
+     - None yet: on the model, the X pole at 3 f0 alone leaves the improvement at 0.84 dB and a
+       smaller canceller with a larger Cp ratio at 0.94 dB (doc/failures.md, iip3_gain attempts)
      - lag bench (benches/lag.py, schematic core) in blocks: 28.6 deg at tt, 32.6 at ss_cold,
-       31.0 at ss_hot, 26.8 at ff_cold (code 16), reported in the README; open (stretch)
+       31.0 at ss_hot, 26.8 at ff_cold (code 16), reported in the README; ``make breakdown``
+       (model); open (stretch)
    * - RV-2
      - The RF IM3 is not the DC g3
      - later (stretch)
-     - The model carries g2 through Ls (DR-11); its records (``make records``, doc/records.md)
-       give IIP3 and gain against code at every corner, IM3 against input power and the g3
-       zero against temperature. The contributor breakdown belongs to the stretch work
-     - iip3 in CI prints improvement_db (the stretch row); model bench in CI; open
+     - Breakdown on the model, which carries g2 through Ls: the cascode's c2 through X's loading
+       (much of it Cgd3) and the drive lag put the canceller's IM3 58 deg off the direction that
+       cancels at tt; g2 through Ls does not limit it. Cgd3 neutralised with a coil across X
+       gives 9 to 18 dB at the best code but lies 7 to 9 codes below the DC g3 zero
+     - ``make breakdown`` (doc/breakdown.md, model figures); iip3 in CI prints improvement_db
+       (the stretch row); model bench in CI; open
    * - RV-3
      - The two-tone settles 30 ns against time constants near 1 us
      - none

@@ -135,8 +135,9 @@ corners and writes doc/blocks.md; `make records` runs the model at every corner 
 temperature and writes doc/records.md and build/records/records.json; `make curves` runs the
 datasheet's curves at tt (gain, S11 and NF against frequency on the transistors; the two-tone
 sweep and IIP3 against code from the model's records) into doc/datasheet/; `make flow` runs the
-controller's flow and refreshes flow/hold_current.txt; `make datasheet` regenerates
-doc/datasheet.md; `make layout-png` redraws doc/lna_core_layout.png.
+controller's flow and refreshes flow/hold_current.txt; `make breakdown` runs the model's IIP3
+contributor breakdown and the stretch row's attempts and writes doc/breakdown.md; `make datasheet`
+regenerates doc/datasheet.md; `make layout-png` redraws doc/lna_core_layout.png.
 
 ## Blocks
 

@@ -49,6 +49,65 @@ one X track differed in width. Fix: every plate puts its Via2 at the unit's cent
 **The layout script needed KLayout's own interpreter** ("no PCell nmos" under python3). Fix: the
 script loads the kit's PCell library itself.
 
+### iip3_gain attempts
+
+The stretch row asks for the IIP3 at the calibrated code to be at least 6 dB above the IIP3 with
+the canceller biased off, at every corner. The sign-off run measured -0.56 dB at ss_cold and
+0.05 dB at tt (extracted core, transistors). The breakdown and the three attempts below ran on the
+Verilog-A model alone (`make breakdown`, doc/breakdown.md, commit e326d80), with its parameters
+fitted from block simulations of the transistors at each corner. Every figure in this section is
+a model figure. None of the attempts was drawn or simulated on transistors.
+
+Cause, from the model's breakdown at tt. With the canceller biased off the output carries an IM3
+phasor, and the canceller adds one of its own. At the best code the canceller's phasor lies 58 deg
+from the direction that would cancel, so no bias can leave less than sin 58 deg of the IM3: at most
+0.72 dB of IIP3, and 0.84 dB at the best code. Reaching 6 dB needs that angle within 14.5 deg. Two
+terms set it.
+
+- The cascode's second-order term c2 makes most of the canceller-off IM3 and turns its phase
+  (IIP3 off -2.38 dBm as fitted, +4.27 dBm with c2 = 0). Its products reach the output through X's
+  loading. Much of that loading is M3's Cgd3, which carries each output's swing through Cp into
+  the other side's X. With Cgd3 neutralised the IIP3 off rises to -0.33 dBm and the improvement
+  to 3.50 dB.
+- The canceller's drive lags M1's vgs by 49 deg. In phase (X's capacitances scaled by 0.27) it is
+  2.39 dB. With the X pole at 3 f0 (scaled by 0.57, 18.4 deg of lag) nothing changes (0.84 dB).
+- Removing both leaves little: c2 = 0 and k2 = 0 give 10.14 dB, and the cubic terms alone in phase
+  give 10.86 dB.
+- The main pair's g2 through Ls does not limit it. g2 = 0 lowers the improvement to 0.32 dB. A
+  canceller twice as wide gives 0.94 dB, because its strength is not what is missing.
+
+1. **Smaller canceller, X pole above 3 f0.** Cause: the drive lag of RV-1. Change: M3 at half width
+   with Cp kept (a larger Cp ratio), canc_dac's string 25 mV higher so that the g3 zero stays at
+   code 20.4, Ld 4.375 nH. Figure (model): gate lag 18.1 deg; improvement at the best code 0.94 dB
+   at tt, 1.61 at ss_cold, 1.45 at ss_hot, 0.66 at ff_cold; at the g3 zero -1.06 dB at tt, and no
+   zero within the codes at ss_cold and ss_hot. Result: missed. The angle stays between 45 and
+   60 deg, because the cascode's c2 term, not the lag, sets it.
+2. **2 f0 traps at the sources.** Cause: g2 fed back through Ls at 2 f0, the rest named in RV-2.
+   Change: a 2 nH coil (Q = 10) and 0.53 pF in series from each source to vss, Ls reduced to
+   0.586 nH to keep the source's reactance at f0. Figure (model): 0.79 dB at tt, 1.02 at ss_cold,
+   1.01 at ss_hot, 0.49 at ff_cold at the best code. Result: missed. The products through Ls do not
+   limit the cancellation.
+3. **Cgd3 neutralised and a coil across X.** Cause: the breakdown above. Change: 176 fF from each
+   canceller gate to the other side's output, a 14 nH coil (Q = 10) behind 20 pF from xa to xb (no
+   DC path between the two X nodes, so of the quasi-static g3 only Cn's share of the gate drive
+   changes), Ld 3.80 nH for the same gain. Figure (model): angle -4.7 deg at tt; improvement at the
+   best code 11.24 dB at tt (code 13), 9.96 at ss_cold (17), 8.89 at ss_hot (19) and 17.61 at
+   ff_cold (6); at the code of the g3 zero -3.53, -2.04, -2.71 and -3.76 dB. Result: met at the best
+   code at every corner, missed at the code that the calibration aims for.
+
+Conclusion. In the model the 6 dB is not out of reach for this topology, but the calibration as
+built cannot reach it. With attempt 3 the best code lies 7.2 to 9.1 codes below the model's
+quasi-static g3 zero (8.3 at tt). The calibration sees only the DC g3, while Cn and the coil act
+at 2.44 GHz. The IIP3 holds 6 dB over only three or four codes. Taking a fixed
+8 codes off the search's result gives 11.24, 8.08, 8.89 and 7.73 dB at tt, ss_cold, ss_hot and
+ff_cold (doc/breakdown.md, IIP3 against code), but one code of calibration error costs up to
+3 dB more (5.80 dB at ss_cold, 4.70 dB at ff_cold). Reaching the row therefore needs attempt 3 in
+the drawn core, a calibration that lands within one code of the zero (code_error is out of reach
+today) with an offset of about 8 codes toward the RF optimum, and a transistor run to confirm it.
+That run matters, because the model's gate lag at tt (49.0 deg, extracted core's fit) is much
+larger than the schematic core's 28.6 deg (lag bench), and the model leaves out the output swing's
+own nonlinearity. The row stays unmet and in signoff/pending.
+
 ## Calibration
 
 **The replicas' g3 depends on their drain voltage.** M3's DIBL and M2's output conductance shift the
@@ -347,3 +406,25 @@ it. Fix: c1 + gds2. The model gives -4.45 mA/V3, and its g3 zero at tt moved fro
 two tones at -25 dBm each drove X past that span: IM3 rose by 12.8 dB for 2.5 dB of input. Fix:
 the gate is swept over +-0.2 V with the series still fitted within +-0.1 V, and each span is cut
 where its series would stop rising. IM3 now rises 3 dB a dB up to -22.5 dBm (doc/records.md).
+
+**The compiled model was unbalanced.** OpenVAF built the model of commit 1b07bde with a Jacobian
+that misplaces one entry of node ap. Its list holds ap to rfout_n and ap to on where ap to vss
+belongs. A balanced AC drive at 2.44 GHz then gave a response 7 % unbalanced at node ap and 5 % at
+X, and at tt, code 20, the gain came out 0.22 dB below a SPICE netlist of the same linear equations
+(its lag 49.9 deg against 49.5 deg). Which entry goes wrong depends on the text: one contribution
+more or less anywhere moved the fault or removed it, and the coil across X, first written as one
+branch from xa through its DC block to xb, compiled 0.09 % unbalanced at X. Fix: the text of commit
+e326d80 (the design-study elements, with the coil as two halves meeting at a centre tap) compiles to
+a mirror-symmetric Jacobian, and benches/breakdown.py checks each design that it runs against the
+linear netlist and for balance before using it. With the balanced build the model's IIP3 at tt, code
+20, is -1.58 dBm (doc/breakdown.md) where doc/records.md, made with the faulty build, gives -1.25
+dBm. The model bench on commit e326d80 (`signoff sim signoff/baglin.toml model --corner tt --samples
+0`, extracted core) gives -1.70 dBm on the model against -1.70 dBm on the transistors at the
+calibrated code 15 (iip3_error_db 0.003; gain 13.68 against 13.69 dB). Open: the model bench and the
+records do not check their build, and doc/records.md was not regenerated.
+
+**With the cascode's c2 set to 0 the model's operating point needs ngspice's transient op.** Newton,
+gmin stepping and source stepping fail from a zero start, probably because X's drive starts
+outside its fitted span, where `held` bends flat. The transient op lands within 5 uV of the
+operating point, and the AC gain then differs from the linear netlist by 0.004 dB. Not mended:
+it affects only the breakdown's c2 = 0 cases, and the linear check allows 0.01 dB.
