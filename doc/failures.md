@@ -54,7 +54,7 @@ script loads the kit's PCell library itself.
 The stretch row asks for the IIP3 at the calibrated code to be at least 6 dB above the IIP3 with
 the canceller biased off, at every corner. The sign-off run measured -0.56 dB at ss_cold and
 0.05 dB at tt (extracted core, transistors). The breakdown and the three attempts below ran on the
-Verilog-A model alone (`make breakdown`, doc/breakdown.md, commit e326d80), with its parameters
+Verilog-A model alone (`make breakdown`, doc/breakdown.md, commit 1304e02), with its parameters
 fitted from block simulations of the transistors at each corner. Every figure in this section is
 a model figure. None of the attempts was drawn or simulated on transistors.
 
