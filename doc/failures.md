@@ -414,14 +414,15 @@ X, and at tt, code 20, the gain came out 0.22 dB below a SPICE netlist of the sa
 (its lag 49.9 deg against 49.5 deg). Which entry goes wrong depends on the text: one contribution
 more or less anywhere moved the fault or removed it, and the coil across X, first written as one
 branch from xa through its DC block to xb, compiled 0.09 % unbalanced at X. Fix: the text of commit
-e326d80 (the design-study elements, with the coil as two halves meeting at a centre tap) compiles to
+b892852 (the design-study elements, with the coil as two halves meeting at a centre tap) compiles to
 a mirror-symmetric Jacobian, and benches/breakdown.py checks each design that it runs against the
 linear netlist and for balance before using it. With the balanced build the model's IIP3 at tt, code
-20, is -1.58 dBm (doc/breakdown.md) where doc/records.md, made with the faulty build, gives -1.25
-dBm. The model bench on commit e326d80 (`signoff sim signoff/baglin.toml model --corner tt --samples
+20, is -1.58 dBm (doc/breakdown.md) where doc/records.md, first made with the faulty build, gave -1.25
+dBm. The model bench on the same model text (commit b892852; `signoff sim signoff/baglin.toml model --corner tt --samples
 0`, extracted core) gives -1.70 dBm on the model against -1.70 dBm on the transistors at the
-calibrated code 15 (iip3_error_db 0.003; gain 13.68 against 13.69 dB). Open: the model bench and the
-records do not check their build, and doc/records.md was not regenerated.
+calibrated code 15 (iip3_error_db 0.003; gain 13.68 against 13.69 dB). doc/records.md was regenerated with the
+balanced build (make records on commit 60ab6b9). Open: the model bench and the records do not
+check their build; the model bench's own comparison with the transistors is what guards it.
 
 **With the cascode's c2 set to 0 the model's operating point needs ngspice's transient op.** Newton,
 gmin stepping and source stepping fail from a zero start, probably because X's drive starts
