@@ -101,6 +101,8 @@ def test_command_row_is_extracted_and_logic_is_rtl(report):
     assert characteristic(report, CONFIG, ROWS["iip3"])["source"] == EXTRACTED
     logic = characteristic(report, CONFIG, ROWS["logic_bench"])
     assert logic["source"] == RTL and logic["stats"]["typ"] == 0
+    line = datasheet.characteristics_table([logic]).splitlines()[-1]
+    assert line.count("no analog corner") == 2
 
 
 def test_row_without_values_reads_the_runs_that_finished(report):
@@ -109,7 +111,8 @@ def test_row_without_values_reads_the_runs_that_finished(report):
     assert row["stats"]["max"] == 19.95 and row["stats"]["max_at"] == "ss_hot sample 1"
     assert row["stats"]["typ"] == pytest.approx((4.5 + 6.25) / 2)
     assert "3 runs that finished" in row["note"] and "timed out" in row["note"]
-    assert row["status"].startswith("not measured in every run (pending")
+    assert row["status"] == ("not measured in every run (pending: out of reach after three "
+                             "attempts; signoff/pending)")
 
 
 def test_not_in_this_run(report):

@@ -343,15 +343,18 @@ def row_status(report, row):
         return MISSING
     if row.get("stretch"):
         note = report.stretch_note(row["name"])
-        return f"stretch, {note[0]}" if note else "stretch, " + MISSING
+        # signoff says "on the schematic" when some blocks are schematics; the source
+        # column names what was simulated
+        return f"stretch, {note[0].split(' on the ')[0]}" if note else "stretch, " + MISSING
     item = report.spec_item(row["name"])
     if item is None:
         return MISSING
     words = {"pass": "met", "fail": "missed"}.get(item.get("status"), item.get("status", ""))
-    if item.get("status") == "fail" and not report.values.get(row["name"]):
+    if item.get("status") in ("fail", "error") and not report.values.get(row["name"]):
         words = "not measured"
     if item.get("pending"):
-        words += f" (pending: {item['pending']})"
+        # the pending row's first clause; its best figure is the row's own min and max
+        words += f" (pending: {item['pending'].split(':')[0]}; signoff/pending)"
     return words
 
 
@@ -488,6 +491,8 @@ def characteristics_table(rows):
     out = []
     for r in rows:
         low, typ, high = spread(r["stats"])
+        if r["source"] in (RTL, ROUTED) and r["stats"]:
+            low = high = "no analog corner"
         what = r["about"] or r["name"]
         out.append([f"{r['name']}: {what}", low, typ, high, r["unit"], r["limit"], r["status"],
                     r["source"] or MISSING, f"{r['run']}, {r['bench']}.{r['figure']}"
@@ -495,17 +500,17 @@ def characteristics_table(rows):
     return table(["parameter", "min", "typ", "max", "unit", "limit", "status", "source", "run"], out)
 
 
-def rel(path):
+def rel(path, root=ROOT):
     path = pathlib.Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    return path.relative_to(root) if path.is_relative_to(root) else path
 
 
-def run_line(label, title, report, commit):
+def run_line(label, title, report, commit, root=ROOT):
     s = report.summary()
     if s is None:
-        return f"- {label}, {title}: {MISSING} ({rel(report.folder)}/report.json is missing)."
+        return f"- {label}, {title}: {MISSING} ({rel(report.folder, root)}/report.json is missing)."
     skipped = f", not run: {', '.join(s['not_run'])}" if s["not_run"] else ""
-    return (f"- {label}, {title}: `{rel(report.folder)}/report.json`, "
+    return (f"- {label}, {title}: `{rel(report.folder, root)}/report.json`, "
             f"verdict SIGNOFF {s['verdict']} {s['name']}, signoff {s['version']}, "
             f"{s['seconds']:.0f} s of checks{skipped}; report written {s['written']}; "
             f"checkout at commit {commit or MISSING}.")
@@ -672,8 +677,8 @@ def render(inputs):
 
     # runs
     out += ["## Runs\n",
-            run_line(main.label, "sign-off of the IP (signoff/baglin.toml)", main, commit),
-            run_line(core.label, "sign-off of the drawn core (signoff/core.toml)", core, commit),
+            run_line(main.label, "sign-off of the IP (signoff/baglin.toml)", main, commit, inputs["root"]),
+            run_line(core.label, "sign-off of the drawn core (signoff/core.toml)", core, commit, inputs["root"]),
             typical_line(typical),
             "- model records (build/records/records.json): "
             + (f"run {records.get('run', '')}, source {records.get('source', '')}."

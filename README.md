@@ -38,11 +38,13 @@ core's g3 zero (code_error, in signoff/pending with its three attempts).
 ## Results
 
 The specification's rows as the sign-off run measured them: `.ci/run` on a clean clone of commit
-21af6fe (`make test`: `signoff run signoff/core.toml`, then `signoff run signoff/baglin.toml`),
-which ended `SIGNOFF PASS core` and `SIGNOFF OPEN baglin`; CI's wall time was 5445 s. A row counts
+06c53ee (`make test`: `signoff run signoff/core.toml`, then `signoff run signoff/baglin.toml`),
+which ended `SIGNOFF PASS core` and `SIGNOFF OPEN baglin`; CI's wall time was 5068 s. A row counts
 at every corner (tt; ss at 1.08 V and -20 C; ss at 1.08 V and 85 C; ff at 1.32 V and -20 C) unless
 it says otherwise; code_error also runs ten mismatch seeds at each corner. lna_core is simulated from
-its extracted layout (capacitance only) in every row; every other block from its schematic.
+its extracted layout (capacitance only) in every row; every other block from its schematic; the
+model row compares the Verilog-A model with those transistors; the flow rows judge the routed
+controller. doc/datasheet.md gives the same figures with their least and greatest values.
 
 | row | limit | worst | where | tt | source | status |
 |---|---|---|---|---|---|---|
@@ -50,35 +52,42 @@ its extracted layout (capacitance only) in every row; every other block from its
 | noise figure at 2.44 GHz, calibrated code (noise) | at most 4.5 dB | 2.74 dB | ss_hot | 2.08 dB | extracted core | met |
 | S11 over 2.40 to 2.48 GHz (sparam) | at most -8 dB | -11.90 dB | ff_cold | -17.03 dB | extracted core | met |
 | IIP3 at the calibrated code, two-tone (iip3) | at least -6 dBm | -2.99 dBm | ff_cold | -1.70 dBm | extracted core | met |
-| calibrated code within 1 LSB of the core's g3 zero (calcode) | at most 1 LSB | not measured in 1 sample (time-out); the 39 others at least 4.15 to 19.95 LSB | all corners | | extracted core | out of reach after three attempts (pending) |
+| calibrated code within 1 LSB of the core's g3 zero (calcode) | at most 1 LSB | not measured in 1 sample (tt seed 10, time-out); the 39 others at least 4.15 to 19.95 LSB | all corners | at least 4.87 LSB (nine seeds) | extracted core | out of reach after three attempts (pending) |
 | calibration time from 95 % supply (whole) | at most 3.2 us | 2.676 us | every corner | 2.676 us | extracted core | met |
-| supply current in hold, tt only (whole) | at most 9 mA | 8.19 mA | tt | 8.19 mA | extracted core | met (the controller's own current is not included) |
-| model IIP3 against transistors, tt only | at most 1.5 dB | not measured | | | | no model yet (pending) |
-| IIP3 improvement over the canceller off, stretch (iip3) | at least 6 dB | -0.56 dB | ss_cold | 0.05 dB | extracted core | missed (stretch, pending) |
+| supply current in hold, tt only (whole) | at most 9 mA | 8.22 mA | tt | 8.22 mA | extracted core; the controller's 0.033 mA from the flow (an upper bound: report_power counts the registers' clock power twice) | met |
+| model IIP3 against transistors, tt only (model) | at most 1.5 dB | 0.003 dB | tt | 0.003 dB (model -1.702, transistors -1.699 dBm, code 15) | model against the extracted core | met |
+| IIP3 improvement over the canceller off, stretch (iip3) | at least 6 dB | -0.56 dB | ss_cold | 0.05 dB | extracted core | missed (stretch; three attempts on the model, pending) |
 | NF cost of the canceller, stretch (noise) | at most 0.1 dB | 0.099 dB | ss_hot | 0.010 dB | extracted core | met |
 | whole circuit at tt alone, gain of a tone after hold (whole) | at least 11 dB | 13.75 dB | tt | 13.75 dB | extracted core | met |
 | whole circuit at every corner (whole) | at least 11 dB | 12.55 dB | ss_hot | 13.75 dB | extracted core | met |
 | stability, least mu over 0.1 to 20 GHz and every code (stab) | at least 1 | 1.0000 | every corner, 0.1 GHz, code 31 | 1.0000 | extracted core | met |
 | integrator's differential loop, least phase margin (sensestab) | at least 60 deg | 65.36 deg | ff_cold | 68.07 deg | schematic | met |
 | sense common-mode loops, least phase margin (sensestab) | at least 45 deg | 73.56 deg | ff_cold | 85.77 deg | schematic | met |
-| controller bench failures, Icarus (logic) | 0 | 0 | | 0 | RTL | met |
-| controller outputs unknown after reset (logic) | 0 | 0 | | 0 | RTL | met |
-| controller setup and hold slack, routing violations (flow) | 0 or more, 0 | not measured | | | | no flow yet (pending) |
+| controller bench failures, Icarus (logic) | 0 | 0 | no corner | 0 | RTL | met |
+| controller outputs unknown after reset (logic) | 0 | 0 | no corner | 0 | RTL | met |
+| setup slack of the routed controller, 20 MHz, 5 % derate (flow) | at least 0 ns | 9.647 ns | slow Liberty corner | | routed controller | met |
+| hold slack of the routed controller (flow) | at least 0 ns | 0.130 ns | fast Liberty corner | | routed controller | met |
+| routing violations (flow) | 0 | 0 | no corner | | routed controller | met |
 | drawn core alone, gain (core.toml, core_gain) | at least 11 dB | 12.32 dB | ss_hot | 13.61 dB | extracted core | met |
 
 The project's own rows in the same run: dac_measures 0 and dac_settle at most 65.7 ns (ss_hot)
 against 100 ns (two clocks of pre); comparator_decisions and comparator_glitches 0 at every corner.
-The planted faults were caught: the sense's (tests/faults/sense_tail_short.patch) by
-sense_cm_stability, 27.07 deg at ss_cold; the layout's (tests/faults/layout_dropped_via.patch) by
-LVS on core.toml. core.toml: DRC and LVS clean, 550 fF of extracted wiring, 14160 um2.
+The four planted faults, each a patch that signoff applies to a copy, were caught: the sense's
+(tests/faults/sense_tail_short.patch) by sense_cm_stability, 27.07 deg at ss_cold; the controller's
+(tests/faults/search_polarity.patch) by logic_bench, 155 failed checks; the circuit's
+(tests/faults/ls_decimal_slip.patch, Ls typed 6.5 nH for 0.65 nH) by gain, 1.37 dB at ss_hot and at
+most 1.87 dB at any corner; the layout's (tests/faults/layout_dropped_via.patch) by LVS on core.toml.
+core.toml: DRC and LVS clean, 550 fF of extracted wiring, 14160 um2.
 
 code_error: every sample that finished ended with the core's g3 of one sign over the five codes
 measured around the calibrated code (zero_in_window = 0), so each printed figure is a lower bound;
 the calibrated codes sit at 0, 7, 15, 19, 27 or 31, because the sense does not follow the replicas'
-g3 (doc/failures.md, code_error attempts); the least lower bound is 4.15 LSB (ff_cold seed 10) and
-the largest 19.95 LSB (ss_cold seed 1), three sigma of the nominal noise_lsb (0.72 at ff_cold to
-5.98 at ss_cold) included. One sample (ff_cold seed 1) stopped in a g3 run and did not finish
-within signoff's 30 minutes. The comparator's untrimmed offset, measured by bisection on the same
+g3 (doc/failures.md, code_error attempts); the least lower bound is 4.15 LSB (ff_cold seeds 1 and
+10) and the largest 19.95 LSB (ss_cold), three sigma of the nominal noise_lsb (0.72 at ff_cold to
+5.98 at ss_cold) included; every tt seed that finished gave 4.87 LSB. One sample (tt seed 10)
+stopped in a g3 run and did not finish within signoff's 30 minutes; in the run on 21af6fe it was
+ff_cold seed 1 that timed out, and tt seed 10 finished, so the g3 run's time depends on the load
+of the machine as well as on the sample. The comparator's untrimmed offset, measured by bisection on the same
 instances as each calibration, lies within -0.53 to +0.78 mV over the tt seeds and -0.59 to
 +0.78 mV over all 39 finished samples (comp_offset_mv).
 

@@ -64,47 +64,46 @@ Min and max are the least and greatest value over the corners (and mismatch samp
 
 | parameter | min | typ | max | unit | limit | status | source | run |
 |---|---|---|---|---|---|---|---|---|
-| gain: power gain at 2.44 GHz, 100 ohm differential source and load; extracted core with the external coils | not in this run | not in this run | not in this run | dB | at least 11 | not in this run | not in this run | S1, sparam.gain_db |
-| nf: noise figure at 2.44 GHz from .noise, canceller at its calibrated code; transistors | not in this run | not in this run | not in this run | dB | at most 4.5 | not in this run | not in this run | S1, noise.nf_db |
-| s11: differential S11 to 100 ohm, worst over 2.40 to 2.48 GHz; extracted core with the external coils | not in this run | not in this run | not in this run | dB | at most -8 | not in this run | not in this run | S1, sparam.s11_max_db |
-| iip3: two-tone IIP3 at 2.440 and 2.445 GHz, canceller at its calibrated code; transistors | not in this run | not in this run | not in this run | dBm | at least -6 | not in this run | not in this run | S1, iip3.iip3_dbm |
-| code_error: distance from the calibrated code to the code where the core's own DC g3 crosses zero, interpolated between codes, measured on the same instances and mismatch draw; transistors | not in this run | not in this run | not in this run | LSB | at most 1 | not in this run | not in this run | S1, calcode.code_error_lsb |
-| cal_time: from the supply reaching 95% to the code held; whole circuit on transistors | not in this run | not in this run | not in this run | us | at most 3.2 | not in this run | not in this run | S1, whole.cal_time_us |
-| idd_hold: supply current in hold, taken from a transient; transistors | not in this run | not in this run | not in this run | mA | at most 9 | not in this run | not in this run | S1, whole.idd_hold_ma |
-| model_iip3: model IIP3 against transistor IIP3 at the calibrated code, absolute difference | not in this run | not in this run | not in this run | dB | at most 1.5 | not in this run | not in this run | S1, model.iip3_error_db |
-| iip3_gain: IIP3 at the calibrated code less IIP3 with the canceller biased off | not in this run | not in this run | not in this run | dB | at least 6 | not in this run | not in this run | S1, iip3.improvement_db |
-| nf_cost: NF at the calibrated code less NF with the canceller biased off | not in this run | not in this run | not in this run | dB | at most 0.1 | not in this run | not in this run | S1, noise.nf_cost_db |
-| function_tt: whole circuit on transistors: powers up, calibrates, holds, then amplifies a 2.44 GHz tone; transducer gain from the transient | not in this run | not in this run | not in this run | dB | at least 11 | not in this run | not in this run | S1, whole.gain_db |
-| function: whole circuit on transistors: powers up, calibrates, holds, then amplifies a 2.44 GHz tone; transducer gain from the transient | not in this run | not in this run | not in this run | dB | at least 11 | not in this run | not in this run | S1, whole.gain_db |
-| stability: Edwards-Sinsky mu of the differential two-port, least over 0.1 to 20 GHz and every code; unconditionally stable above 1 | not in this run | not in this run | not in this run |  | at least 1 | not in this run | not in this run | S1, stab.mu_min |
-| sense_dm_stability: least phase margin of the calibration integrator's differential loop, over its phases; transistors | not in this run | not in this run | not in this run | deg | at least 60 | not in this run | not in this run | S1, sensestab.pm_dm_deg |
-| sense_cm_stability: least phase margin of the calibration sense's common-mode loops; transistors | not in this run | not in this run | not in this run | deg | at least 45 | not in this run | not in this run | S1, sensestab.pm_cm_deg |
-| logic_bench: failed checks of the controller's self-checking bench | not in this run | not in this run | not in this run |  | at most 0 | not in this run | not in this run | S1, logic.failures |
-| logic_reset: outputs still unknown after reset, Icarus | not in this run | not in this run | not in this run |  | at most 0 | not in this run | not in this run | S1, logic.unknown_outputs |
-| slack_setup: worst setup slack of the routed controller, slow and fast corners, 5% derate | not in this run | not in this run | not in this run | ns | at least 0 | not in this run | not in this run | S1, flow.setup_slack_ns |
-| slack_hold: worst hold slack of the routed controller, slow and fast corners, 5% derate | not in this run | not in this run | not in this run | ns | at least 0 | not in this run | not in this run | S1, flow.hold_slack_ns |
-| route: violations left after detailed routing of the controller | not in this run | not in this run | not in this run |  | at most 0 | not in this run | not in this run | S1, flow.route_violations |
+| gain: power gain at 2.44 GHz, 100 ohm differential source and load; extracted core with the external coils | 12.14 (ss_hot) | 13.67 | 14.38 (ff_cold) | dB | at least 11 | met | extracted layout | S1, sparam.gain_db |
+| nf: noise figure at 2.44 GHz from .noise, canceller at its calibrated code; transistors | 1.732 (ff_cold) | 2.081 | 2.744 (ss_hot) | dB | at most 4.5 | met | extracted layout | S1, noise.nf_db |
+| s11: differential S11 to 100 ohm, worst over 2.40 to 2.48 GHz; extracted core with the external coils | -20.05 (ss_hot) | -17.03 | -11.9 (ff_cold) | dB | at most -8 | met | extracted layout | S1, sparam.s11_max_db |
+| iip3: two-tone IIP3 at 2.440 and 2.445 GHz, canceller at its calibrated code; transistors | -2.986 (ff_cold) | -1.699 | -1.699 (tt) | dBm | at least -6 | met | extracted layout | S1, iip3.iip3_dbm |
+| code_error: distance from the calibrated code to the code where the core's own DC g3 crosses zero, interpolated between codes, measured on the same instances and mismatch draw; transistors | 4.151 (ff_cold sample 1) | 4.865 (median of 9 tt samples) | 19.95 (ss_cold sample 1) | LSB | at most 1 | not measured in every run (pending: out of reach after three recorded attempts (doc/failures.md, code_error attempts); signoff/pending) | extracted layout | S1, calcode.code_error_lsb; 39 runs that finished, read from their logs; signoff: 1 of 40 runs gave no value: at tt sample 10, the command of bench calcode had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/baglin/spec/calcode/tt_sample_10/command.log |
+| cal_time: from the supply reaching 95% to the code held; whole circuit on transistors | 2.676 (tt) | 2.676 | 2.676 (ff_cold) | us | at most 3.2 | met | extracted layout | S1, whole.cal_time_us |
+| idd_hold: supply current in hold, taken from a transient; transistors | tt only | 8.22 | tt only | mA | at most 9 | met | extracted layout | S1, whole.idd_hold_ma |
+| model_iip3: model IIP3 against transistor IIP3 at the calibrated code, absolute difference | tt only | 0.0028 | tt only | dB | at most 1.5 | met | model against the extracted layout | S1, model.iip3_error_db |
+| iip3_gain: IIP3 at the calibrated code less IIP3 with the canceller biased off | -0.5613 (ss_cold) | 0.0463 | 0.0463 (tt) | dB | at least 6 | stretch, missed | extracted layout | S1, iip3.improvement_db |
+| nf_cost: NF at the calibrated code less NF with the canceller biased off | 0.0102 (tt) | 0.0102 | 0.0987 (ss_hot) | dB | at most 0.1 | stretch, met | extracted layout | S1, noise.nf_cost_db |
+| function_tt: whole circuit on transistors: powers up, calibrates, holds, then amplifies a 2.44 GHz tone; transducer gain from the transient | tt only | 13.75 | tt only | dB | at least 11 | met | extracted layout | S1, whole.gain_db |
+| function: whole circuit on transistors: powers up, calibrates, holds, then amplifies a 2.44 GHz tone; transducer gain from the transient | 12.55 (ss_hot) | 13.75 | 14.51 (ff_cold) | dB | at least 11 | met | extracted layout | S1, whole.gain_db |
+| stability: Edwards-Sinsky mu of the differential two-port, least over 0.1 to 20 GHz and every code; unconditionally stable above 1 | 1 (tt) | 1 | 1 (tt) |  | at least 1 | met | extracted layout | S1, stab.mu_min |
+| sense_dm_stability: least phase margin of the calibration integrator's differential loop, over its phases; transistors | 65.36 (ff_cold) | 68.07 | 75.62 (ss_hot) | deg | at least 60 | met | schematic | S1, sensestab.pm_dm_deg |
+| sense_cm_stability: least phase margin of the calibration sense's common-mode loops; transistors | 73.56 (ff_cold) | 85.77 | 98.76 (ss_hot) | deg | at least 45 | met | schematic | S1, sensestab.pm_cm_deg |
+| logic_bench: failed checks of the controller's self-checking bench | no analog corner | 0 | no analog corner |  | at most 0 | met | RTL | S1, logic.failures |
+| logic_reset: outputs still unknown after reset, Icarus | no analog corner | 0 | no analog corner |  | at most 0 | met | RTL | S1, logic.unknown_outputs |
+| slack_setup: worst setup slack of the routed controller, slow and fast corners, 5% derate | no analog corner | 9.647 | no analog corner | ns | at least 0 | met | routed controller | S1, flow.setup_slack_ns |
+| slack_hold: worst hold slack of the routed controller, slow and fast corners, 5% derate | no analog corner | 0.13 | no analog corner | ns | at least 0 | met | routed controller | S1, flow.hold_slack_ns |
+| route: violations left after detailed routing of the controller | no analog corner | 0 | no analog corner |  | at most 0 | met | routed controller | S1, flow.route_violations |
 
 ### Block rows
 
 | parameter | min | typ | max | unit | limit | status | source | run |
 |---|---|---|---|---|---|---|---|---|
-| dac_measures: every measure of the DAC bench made (levels, DNL, offset, output resistance, settling) | not in this run | not in this run | not in this run |  | at most 0 | not in this run | not in this run | S1, dac.failed_measures |
-| dac_settle: a replica's canceller gate within a quarter LSB of a 16 to 24 code step on vcr within the two clocks of pre | not in this run | not in this run | not in this run | ns | at most 100 | not in this run | not in this run | S1, dac.replica_gate_settle_ns |
-| comparator_decisions: StrongARM decisions at +-0.5 and +-2 mV from either last state | not in this run | not in this run | not in this run |  | at most 0 | not in this run | not in this run | S1, strongarm.wrong_decisions |
-| comparator_glitches: StrongARM's held output steady while its clock is high | not in this run | not in this run | not in this run |  | at most 0 | not in this run | not in this run | S1, strongarm.glitches |
-| gate_bench: failed checks of the controller's bench on its synthesised and final gate netlists, Icarus | not in this run | not in this run | not in this run |  | at most 0 | not in this run | not in this run | S1, flow.gate_failures |
-| gate_reset: outputs of the gate netlists still unknown after reset, Icarus | not in this run | not in this run | not in this run |  | at most 0 | not in this run | not in this run | S1, flow.gate_unknown_outputs |
-| hold_current_committed: the controller's hold current from this flow run against flow/hold_current.txt, which the whole bench adds | not in this run | not in this run | not in this run | % | at least -5 and at most 5 | not in this run | not in this run | S1, flow.hold_current_excess_pct |
-| core_gain: power gain at 2.44 GHz into 100 ohm differential, extracted core with ideal bias (3.6 mA a side) and the lna's coils and capacitors, worst over the canceller's current range | not in this run | not in this run | not in this run | dB | at least 11 | not in this run | not in this run | S2, core.gain_db |
+| dac_measures: every measure of the DAC bench made (levels, DNL, offset, output resistance, settling) | 0 (tt) | 0 | 0 (tt) |  | at most 0 | met | extracted layout | S1, dac.failed_measures |
+| dac_settle: a replica's canceller gate within a quarter LSB of a 16 to 24 code step on vcr within the two clocks of pre | 30.7 (ff_cold) | 43.81 | 65.7 (ss_hot) | ns | at most 100 | met | extracted layout | S1, dac.replica_gate_settle_ns |
+| comparator_decisions: StrongARM decisions at +-0.5 and +-2 mV from either last state | 0 (tt) | 0 | 0 (tt) |  | at most 0 | met | schematic | S1, strongarm.wrong_decisions |
+| comparator_glitches: StrongARM's held output steady while its clock is high | 0 (tt) | 0 | 0 (tt) |  | at most 0 | met | schematic | S1, strongarm.glitches |
+| gate_bench: failed checks of the controller's bench on its synthesised and final gate netlists, Icarus | no analog corner | 0 | no analog corner |  | at most 0 | met | routed controller | S1, flow.gate_failures |
+| gate_reset: outputs of the gate netlists still unknown after reset, Icarus | no analog corner | 0 | no analog corner |  | at most 0 | met | routed controller | S1, flow.gate_unknown_outputs |
+| hold_current_committed: the controller's hold current from this flow run against flow/hold_current.txt, which the whole bench adds | no analog corner | 0 | no analog corner | % | at least -5 and at most 5 | met | routed controller | S1, flow.hold_current_excess_pct |
+| core_gain: power gain at 2.44 GHz into 100 ohm differential, extracted core with ideal bias (3.6 mA a side) and the lna's coils and capacitors, worst over the canceller's current range | 12.32 (ss_hot) | 13.61 | 14.01 (ff_cold) | dB | at least 11 | met | extracted layout | S2, core.gain_db |
 
 ## IIP3 by source
 
-- Two-tone at the calibrated code, extracted layout: not in this run.
-- Two-tone with the canceller biased off, extracted layout: not in this run.
-- Two-tone sweep at code 16 (tt), extracted layout: -1.769 dBm (curves run, commit ab930dc28ffe80420e2de20aa603b58d6822759e with uncommitted changes).
-- Model bench at tt: not in this run.
-- Model: not in this run.
+- Two-tone at the calibrated code, extracted layout: min -2.986 dBm (ff_cold), typ -1.699 dBm, max -1.699 dBm (tt) (S1, iip3.iip3_dbm).
+- Two-tone with the canceller biased off, extracted layout: min -2.734 dBm (ff_cold), typ -1.746 dBm, max -1.412 dBm (ss_hot) (S1, iip3.iip3_off_dbm).
+- Model bench at tt, calibrated code 15: model -1.702 dBm against -1.699 dBm on the transistors (model against the extracted layout; S1, model.model_iip3_dbm).
+- Model sweep at tt, code 20 (the model's g3 zero): -1.585 dBm (model records, make records on commit 60ab6b9, 2026-12-25 01:25 UTC).
 
 ## Calibration
 
@@ -122,25 +121,25 @@ After rst_n rises, the controller counts 12 clocks with the sense in pre, then d
 | B | 1 | cmp read, next trial code, pre |
 | hold |  | after bit 0: pd = 1, done = 1, code held until rst_n falls |
 
-Calibration time from the supply reaching 95 % to the code held (row cal_time, whole.cal_time_us, not in this run, T):
+Calibration time from the supply reaching 95 % to the code held (row cal_time, whole.cal_time_us, extracted layout, S1):
 
 | corner | cal_time (us) |
 |---|---|
-| tt | not in this run |
-| ss_cold | not in this run |
-| ss_hot | not in this run |
-| ff_cold | not in this run |
+| tt | 2.676 |
+| ss_cold | 2.676 |
+| ss_hot | 2.676 |
+| ff_cold | 2.676 |
 
 ## Residual g3 and comparator offset
 
-The core's quasi-static g3 at the untrimmed code 16 (before) and at the calibrated code (after), in mA/V^3, measured in each calibration run on the same instances and mismatch draw (calcode). Code 16 is measured only when it lies within two codes of the calibrated one. The comparator offset is untrimmed, measured by bisection on the same instances. Source: extracted layout; T.
+The core's quasi-static g3 at the untrimmed code 16 (before) and at the calibrated code (after), in mA/V^3, measured in each calibration run on the same instances and mismatch draw (calcode). Code 16 is measured only when it lies within two codes of the calibrated one. The comparator offset is untrimmed, measured by bisection on the same instances. Source: extracted layout; S1.
 
 | corner | runs | g3 before (least to greatest) | g3 after | comparator offset, untrimmed (mV) |
 |---|---|---|---|---|
-| tt | not in this run | not in this run | not in this run | not in this run |
-| ss_cold | not in this run | not in this run | not in this run | not in this run |
-| ss_hot | not in this run | not in this run | not in this run | not in this run |
-| ff_cold | not in this run | not in this run | not in this run | not in this run |
+| tt | 9 | -4.641 (1 of 9 runs) | -8.286 to 14.28 | -0.5312 to 0.7812 |
+| ss_cold | 10 | -9.2 to -8.966 (2 of 10 runs) | -15.56 to 12.31 | -0.4062 to 0.6562 |
+| ss_hot | 10 | not in this run | -11.32 to 6.203 | -0.4688 to 0.7812 |
+| ff_cold | 10 | not in this run | -5.213 to 22.45 | -0.5938 to 0.7812 |
 
 ## Curves
 
@@ -148,34 +147,36 @@ The core's quasi-static g3 at the untrimmed code 16 (before) and at the calibrat
 
 ![Gain and S11 against frequency](datasheet/gain_s11.png)
 
-Power gain and S11 at tt, code 16 (solid) and codes 0 and 31 (dotted); extracted layout. Made by benches/curves.py from `signoff sim signoff/baglin.toml curves --corner tt --samples 0` on commit ab930dc28ffe80420e2de20aa603b58d6822759e with uncommitted changes.
+Power gain and S11 at tt, code 16 (solid) and codes 0 and 31 (dotted); extracted layout. Made by benches/curves.py from `signoff sim signoff/baglin.toml curves --corner tt --samples 0` on commit bdecd95f647203119a936511b58608ef267510d1.
 
 ### Noise figure against frequency
 
 ![Noise figure against frequency](datasheet/nf.png)
 
-Noise figure at tt, code 16; extracted layout. Made by benches/curves.py from `signoff sim signoff/baglin.toml curves --corner tt --samples 0` on commit ab930dc28ffe80420e2de20aa603b58d6822759e with uncommitted changes.
+Noise figure at tt, code 16; extracted layout. Made by benches/curves.py from `signoff sim signoff/baglin.toml curves --corner tt --samples 0` on commit bdecd95f647203119a936511b58608ef267510d1.
 
 ### IM3 and output power against input power
 
 ![IM3 and output power against input power](datasheet/im3_pout.png)
 
-Two-tone output power and IM3 at tt, code 16, tones at 2.440 and 2.450 GHz (benches/iip3.py's deck); IIP3 -1.77 dBm fitted on -40, -35, -30, -25 dBm a tone; extracted layout (transistor sweep, no model records). Made by benches/curves.py from `signoff sim signoff/baglin.toml curves --corner tt --samples 0` on commit ab930dc28ffe80420e2de20aa603b58d6822759e with uncommitted changes.
+Two-tone output power and IM3 at tt, code 20 (the model's g3 zero), tones at 2.440 and 2.450 GHz; IIP3 -1.59 dBm fitted at or below -25 dBm a tone; model. Made by benches/curves.py from model records, run make records on commit 60ab6b9, 2026-12-25 01:25 UTC.
 
 ### IIP3 against code
 
-not in this run.
+![IIP3 against code](datasheet/iip3_code.png)
+
+Two-tone IIP3 against the canceller code at each corner; model. Made by benches/curves.py from model records, run make records on commit 60ab6b9, 2026-12-25 01:25 UTC.
 
 ## Layout
 
 ![lna_core layout](lna_core_layout.png)
 
-lna_core, drawn by layout/lna_core.py: area not in this run, extracted wiring not in this run; not in this run (S2).
+lna_core, drawn by layout/lna_core.py: area 14160 um^2, extracted wiring 550 fF; drc pass, lvs pass, pex pass (S2).
 
 ## Runs
 
-- S1, sign-off of the IP (signoff/baglin.toml): not in this run (build/signoff/baglin/report.json is missing).
-- S2, sign-off of the drawn core (signoff/core.toml): not in this run (build/signoff/core/report.json is missing).
+- S1, sign-off of the IP (signoff/baglin.toml): `build/signoff/baglin/report.json`, verdict SIGNOFF OPEN baglin, signoff 1.6c, 5046 s of checks; report written 2026-12-25 02:56 UTC; checkout at commit 06c53ee82d9cec3eaaa68536ac1931f30c878f62.
+- S2, sign-off of the drawn core (signoff/core.toml): `build/signoff/core/report.json`, verdict SIGNOFF PASS core, signoff 1.6c, 22 s of checks; report written 2026-12-25 01:32 UTC; checkout at commit 06c53ee82d9cec3eaaa68536ac1931f30c878f62.
 - T, typical runs (make main, build/main): not in this run.
-- model records (build/records/records.json): not in this run.
-- curves (benches/curves.py, doc/datasheet/plots.json): `signoff sim signoff/baglin.toml curves --corner tt --samples 0` on commit ab930dc28ffe80420e2de20aa603b58d6822759e with uncommitted changes.
+- model records (build/records/records.json): run make records on commit 60ab6b9, 2026-12-25 01:25 UTC, source model.
+- curves (benches/curves.py, doc/datasheet/plots.json): `signoff sim signoff/baglin.toml curves --corner tt --samples 0` on commit bdecd95f647203119a936511b58608ef267510d1.

@@ -304,7 +304,8 @@ steps, tones 10 MHz apart, so the window is 100 ns instead of 200.
 Fix: the 10 MHz spacing above halves it.
 
 **The sign-off run took 5371 s against an aim of 30 minutes** (a CI run of the same circuits, on
-a commit that did not land; 5445 s on commit 21af6fe, after the fixes below): calcode runs
+a commit that did not land; 5445 s on commit 21af6fe, after the fixes below; 5068 s on commit
+06c53ee with the model and flow benches added): calcode runs
 the whole IP's calibration, five g3 runs, eight offset runs and the sense deck for each of its 40
 samples (about 9 minutes each), and two samples (tt seed 1, ff_cold seed 8) passed signoff's
 30-minute limit. The calibration run alone takes about 5 minutes at tt: 14355 accepted time points
