@@ -55,12 +55,10 @@ def tone(folder, design, code, name):
 
 
 def ac_text(device, node, op, vdd):
-    """An AC deck at f0 around `device`, from the model's two-tone deck with its tones replaced."""
-    text = model.tone_deck("", op, vdd, model.LEVEL)
-    head = [line for line in text.split(".control")[0].splitlines()[1:]
-            if not line.startswith(("vsp", "vsn", "nlna"))]
-    lines = ["* BAGLIN model, AC at f0"] + head + [
-        device, "vsp sp 0 dc 0 ac 0.5", "vsn sn 0 dc 0 ac -0.5", ".control",
+    """An AC deck at f0 around `device`: the model's bias, source and load, a 1 V
+    differential drive."""
+    lines = ["* BAGLIN model, AC at f0", model.bias_lines(op, vdd) + bench.AC_DRIVE
+             + ".options method=gear reltol=1e-4", device, ".control",
         "pre_osdi " + model.OSDI, f"ac lin 1 {model.F0} {model.F0}",
         "let gain = db(mag(v(rfout_p)-v(rfout_n)))",
         f"let lag = 180/pi*(cph(v({node('gp')})-v({node('sp')}))-cph(v({node('g3a')})))",

@@ -34,13 +34,7 @@ def ac_deck(vdd, code):
     from baglin import bench
     return f"""* BAGLIN curves: gain and S11 against frequency, code {code}
 {bench.prelude()}{bench.hold(vdd, code)}
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac -0.5
-rsp sp rfin_p 50
-rsn sn rfin_n 50
-rlp rfout_p 0 50
-rln rfout_n 0 50
-.control
+{bench.AC_DRIVE}.control
 ac lin {AC_POINTS} {AC_START} {AC_STOP}
 let zin = (v(rfin_p)-v(rfin_n))/(-i(vsp))
 let s11_db = db((zin-100)/(zin+100))
@@ -52,17 +46,10 @@ wrdata ac_{code}.dat gain_db s11_db
 
 
 def tone(folder, vdd, pin):
-    """One two-tone run of benches/iip3.py's deck in a folder of its own."""
+    """One two-tone run of benches/iip3.py in a folder of its own."""
     import iip3
-    from baglin import bench, twotone, wrdata
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tone.dat").unlink(missing_ok=True)
-    bench.ngspice(iip3.tone_deck(vdd, CODE, True, pin), folder, "tone")
-    data = wrdata.read(folder / "tone.dat", ["vout"])
-    result = twotone.two_tone(data["scale"], data["vout"], iip3.F1, iip3.F2, iip3.WINDOW, pin)
-    print(f"tone {pin:+.0f} dBm: pout {result['pout_dbm']:.2f} dBm, "
-          f"IM3 {result['im3_dbm']:.2f} dBm", flush=True)
-    return result
+    return iip3.run(folder, vdd, CODE, True, pin, "tone")
 
 
 def run_bench():

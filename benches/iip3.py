@@ -12,21 +12,26 @@ T_STEP = 5e-12           # 10 ps moved IM3 by 3 dB at ff_cold; 5 ps agrees with 
 LEVELS = (-30.0, -25.0)  # dBm a tone, from the 100 ohm differential source
 
 
-def tone_deck(vdd, code, canceller, pin_dbm):
-    """Two tones into the IP in hold; canceller False ties vcb to vss."""
-    amp = (8 * 100 * 1e-3 * 10 ** (pin_dbm / 10)) ** 0.5 / 2   # a side, per tone
-    t_stop = T_SETTLE + WINDOW
-    return f"""* BAGLIN two-tone, code {code}, canceller {'on' if canceller else 'off'}, {pin_dbm} dBm a tone
-{bench.prelude()}{bench.hold(vdd, code, canceller)}
-vsp1 sp1 0 sin(0 {amp} {F1})
-vsp2 sp sp1 sin(0 {amp} {F2})
-vsn1 sn1 0 sin(0 {-amp} {F1})
-vsn2 sn sn1 sin(0 {-amp} {F2})
+def two_tones(pin_dbm, f1=F1, f2=F2):
+    """The two-tone source (50 ohm a side) into rfin_p/rfin_n and the 50 ohm loads a side."""
+    amp = twotone.source_amplitude(pin_dbm)
+    return f"""vsp1 sp1 0 sin(0 {amp} {f1})
+vsp2 sp sp1 sin(0 {amp} {f2})
+vsn1 sn1 0 sin(0 {-amp} {f1})
+vsn2 sn sn1 sin(0 {-amp} {f2})
 rsp sp rfin_p 50
 rsn sn rfin_n 50
 rlp rfout_p 0 50
 rln rfout_n 0 50
-.save v(rfout_p) v(rfout_n)
+"""
+
+
+def tone_deck(vdd, code, canceller, pin_dbm):
+    """Two tones into the IP in hold; canceller False ties vcb to vss."""
+    t_stop = T_SETTLE + WINDOW
+    return f"""* BAGLIN two-tone, code {code}, canceller {'on' if canceller else 'off'}, {pin_dbm} dBm a tone
+{bench.prelude()}{bench.hold(vdd, code, canceller)}
+{two_tones(pin_dbm)}.save v(rfout_p) v(rfout_n)
 .options method=gear reltol=1e-4
 .control
 tran {T_STEP} {t_stop} 0 {T_STEP}
@@ -38,14 +43,20 @@ wrdata tone.dat vout
 """
 
 
-def run(folder, vdd, code, canceller, pin, name):
-    (pathlib.Path(folder) / "tone.dat").unlink(missing_ok=True)
-    bench.ngspice(tone_deck(vdd, code, canceller, pin), folder, name)
-    data = wrdata.read(folder / "tone.dat", ["vout"])
+def measure(folder, deck, dat, pin, name):
+    """Run a two-tone deck that writes vout to dat; twotone's result at pin dBm a tone."""
+    folder = pathlib.Path(folder)
+    (folder / dat).unlink(missing_ok=True)
+    bench.ngspice(deck, folder, name)
+    data = wrdata.read(folder / dat, ["vout"])
     result = twotone.two_tone(data["scale"], data["vout"], F1, F2, WINDOW, pin)
     print(f"{name}: gain {result['gain_db']:.2f} dB, IM3 {result['im3_dbm']:.2f} dBm, "
           f"IIP3 {result['iip3_dbm']:.2f} dBm")
     return result
+
+
+def run(folder, vdd, code, canceller, pin, name):
+    return measure(folder, tone_deck(vdd, code, canceller, pin), "tone.dat", pin, name)
 
 
 def main():

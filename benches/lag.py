@@ -54,13 +54,7 @@ def main():
                  f'echo "bits_{code} = {bits}"']
     deck = f"""* BAGLIN canceller phase lag at 2.44 GHz
 {bench.prelude()}{hold}
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac -0.5
-rsp sp rfin_p 50
-rsn sn rfin_n 50
-rlp rfout_p 0 50
-rln rfout_n 0 50
-.control
+{bench.AC_DRIVE}.control
 {chr(10).join(runs)}
 .endc
 .end

@@ -11,7 +11,7 @@ sys.path.insert(0, str(HERE))
 import numpy as np  # noqa: E402
 
 import iip3  # noqa: E402
-from baglin import bench, calrun, coreg3, g3fit, modelfit, twotone, wrdata  # noqa: E402
+from baglin import bench, calrun, coreg3, g3fit, modelfit, wrdata  # noqa: E402
 
 VA = bench.ROOT / "model/baglin_lna.va"
 OSDI = "baglin_lna.osdi"
@@ -216,25 +216,18 @@ def core_g3(params):
     return g3fit.odd_fit(levels, modelfit.quasi_static_current(params, levels))
 
 
+def bias_lines(op, vdd):
+    """The supply and the hold operating point's bias voltages that feed the model."""
+    return (f"vdd vdd 0 {vdd}\nvbn vbn 0 {op['vbn']:.9g}\nvcas vcas 0 {op['vcas']:.9g}\n"
+            f"vcb vcb 0 {op['vcb']:.9g}\n")
+
+
 def tone_deck(card, op, vdd, pin_dbm, f1=iip3.F1, f2=iip3.F2):
     """The model in iip3's two-tone: same sources, load, step and window; bias from op."""
-    amp = (8 * 100 * 1e-3 * 10 ** (pin_dbm / 10)) ** 0.5 / 2
     t_stop = iip3.T_SETTLE + iip3.WINDOW
     return f"""* BAGLIN model two-tone, {pin_dbm} dBm a tone
 {card}
-vdd vdd 0 {vdd}
-vbn vbn 0 {op['vbn']:.9g}
-vcas vcas 0 {op['vcas']:.9g}
-vcb vcb 0 {op['vcb']:.9g}
-vsp1 sp1 0 sin(0 {amp} {f1})
-vsp2 sp sp1 sin(0 {amp} {f2})
-vsn1 sn1 0 sin(0 {-amp} {f1})
-vsn2 sn sn1 sin(0 {-amp} {f2})
-rsp sp rfin_p 50
-rsn sn rfin_n 50
-rlp rfout_p 0 50
-rln rfout_n 0 50
-nlna rfin_p rfin_n rfout_p rfout_n vbn vcas vcb vdd 0 lnamodel
+{bias_lines(op, vdd)}{iip3.two_tones(pin_dbm, f1, f2)}nlna rfin_p rfin_n rfout_p rfout_n vbn vcas vcb vdd 0 lnamodel
 .options method=gear reltol=1e-4
 .control
 pre_osdi {OSDI}
@@ -249,15 +242,9 @@ wrdata model_tone.dat vout
 
 def model_tone(folder, params, op, vdd, pin_dbm, name="model_tone"):
     """Two-tone of the model; twotone's result."""
-    folder = pathlib.Path(folder)
-    (folder / "model_tone.dat").unlink(missing_ok=True)
     card = modelfit.model_card("lnamodel", params)
-    bench.ngspice(tone_deck(card, op, vdd, pin_dbm), folder, name)
-    data = wrdata.read(folder / "model_tone.dat", ["vout"])
-    result = twotone.two_tone(data["scale"], data["vout"], iip3.F1, iip3.F2, iip3.WINDOW, pin_dbm)
-    print(f"{name}: gain {result['gain_db']:.2f} dB, IM3 {result['im3_dbm']:.2f} dBm, "
-          f"IIP3 {result['iip3_dbm']:.2f} dBm")
-    return result
+    return iip3.measure(folder, tone_deck(card, op, vdd, pin_dbm), "model_tone.dat", pin_dbm,
+                        name)
 
 
 def main():

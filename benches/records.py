@@ -52,7 +52,7 @@ def zero_code(fit):
 def one_tone_deck(card, op, vdd, pin_dbm):
     """A single tone at f1 into the model, iip3's source, load, step and window."""
     text = model.tone_deck(card, op, vdd, pin_dbm)
-    amp = (8 * 100 * 1e-3 * 10 ** (pin_dbm / 10)) ** 0.5 / 2
+    amp = twotone.source_amplitude(pin_dbm)
     for side in ("p", "n"):
         line = f"vs{side}2 s{side} s{side}1 sin(0 {amp if side == 'p' else -amp} {iip3.F2})"
         if text.count(line) != 1:

@@ -7,6 +7,15 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# 1 V differential AC drive (vsp, whose current gives zin) from the 100 ohm differential
+# source, and the 100 ohm differential load
+AC_DRIVE = """vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac -0.5
+rsp sp rfin_p 50
+rsn sn rfin_n 50
+rlp rfout_p 0 50
+rln rfout_n 0 50
+"""
 
 
 def environment():

@@ -11,7 +11,7 @@ the hooks make harmless.
 import pathlib
 import shutil
 
-from . import bench, coreg3
+from . import bench, coreg3, twotone
 
 VVP = bench.ROOT / "build/rtl/baglin_cal_cosim.vvp"
 COSIM = bench.ROOT / "benches/cosim/baglin_cal.inc"
@@ -76,7 +76,7 @@ def deck(folder, vdd, tone_dbm=None, t_tone=None, title="BAGLIN whole circuit"):
     if tone_dbm is None:
         lines += ["vsp sp 0 0", "vsn sn 0 0"]
     else:
-        amp = (8 * 100 * 1e-3 * 10 ** (tone_dbm / 10)) ** 0.5 / 2
+        amp = twotone.source_amplitude(tone_dbm)
         lines += [f"vsp sp 0 sin(0 {amp} {F_TONE} {t_tone})",
                   f"vsn sn 0 sin(0 {-amp} {F_TONE} {t_tone})"]
     lines += ["rsp sp rfin_p 50", "rsn sn rfin_n 50",

@@ -276,6 +276,12 @@ def stats(values):
             "typ": typ, "typ_note": typ_note, "count": len(values)}
 
 
+def typ_only(value, note):
+    """stats() of a lone typical value, from a run that gives no spread."""
+    return {"min": None, "min_at": "", "max": None, "max_at": "", "typ": value,
+            "typ_note": note, "count": 1}
+
+
 def cells_source(text):
     """Extracted layout, schematic or None (no cells) from a run's cells.spice.
 
@@ -391,8 +397,7 @@ def characteristic(report, config, row, typical=None):
                if w == NOMINAL]
     if nominal:
         where, value, netlist = nominal[0]
-        out["stats"] = {"min": None, "min_at": "", "max": None, "max_at": "", "typ": value,
-                        "typ_note": NOMINAL, "count": 1}
+        out["stats"] = typ_only(value, NOMINAL)
         out["source"] = source_of(bench, netlist, config, typical.cells(bench))
         out["run"] = typical.label
         out["status"] = typical.status(row)
@@ -401,8 +406,7 @@ def characteristic(report, config, row, typical=None):
     # a row with mismatch samples is not judged in a typical run: its figure from the log
     printed = typical.runs(bench).get(NOMINAL, {}).get(figure) if typical else None
     if printed is not None:
-        out["stats"] = {"min": None, "min_at": "", "max": None, "max_at": "", "typ": printed,
-                        "typ_note": f"{NOMINAL} without mismatch", "count": 1}
+        out["stats"] = typ_only(printed, f"{NOMINAL} without mismatch")
         out["source"] = source_of(bench, "configured", config, typical.cells(bench))
         out["run"] = typical.label
         out["status"] = f"not judged at {NOMINAL} without mismatch (typical run, not a sign-off)"

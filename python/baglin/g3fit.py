@@ -2,7 +2,8 @@
 import numpy as np
 
 
-def _arrays(x, y, what):
+def paired_arrays(x, y, what):
+    """x and y as equal, non-empty, finite 1-D float arrays; ValueError naming what otherwise."""
     x, y = np.asarray(x, float), np.asarray(y, float)
     if x.ndim != 1 or x.shape != y.shape or x.size == 0:
         raise ValueError(f"{what} must be equal non-empty 1-D arrays, not {x.shape}, {y.shape}")
@@ -17,7 +18,7 @@ def odd_fit(v, i):
     v holds levels in pairs +v, -v (a level 0 is ignored); the odd part
     (i(v) - i(-v)) / 2 removes the offset and every even term.
     """
-    v, i = _arrays(v, i, "v and i")
+    v, i = paired_arrays(v, i, "v and i")
     tol = 1e-6 * np.max(np.abs(v))
     pos, odd = [], []
     for k in np.flatnonzero(v > tol):
@@ -40,7 +41,7 @@ def odd_fit(v, i):
 
 
 def _codes(codes, g3):
-    codes, g3 = _arrays(codes, g3, "codes and g3")
+    codes, g3 = paired_arrays(codes, g3, "codes and g3")
     if codes.size < 2 or np.any(np.diff(codes) <= 0):
         raise ValueError("codes must be two or more, strictly rising")
     return codes, g3

@@ -4,6 +4,8 @@ import re
 
 import numpy as np
 
+from .g3fit import paired_arrays
+
 CARD_ORDER = ["cin", "lg", "rlg", "rg", "cex", "ls", "rls", "ld", "rld", "cout",
               "cwrin", "cwa", "cwg", "cws", "cwo", "cwrout",
               "g1", "g2", "g3", "cgs", "vgs2", "c1", "c2", "c3", "cx", "gds2", "cdx",
@@ -23,22 +25,13 @@ def spice_number(text):
     return float(match.group(1)) * SI.get((match.group(2) or "").lower(), 1.0)
 
 
-def _arrays(x, y, what):
-    x, y = np.asarray(x, float), np.asarray(y, float)
-    if x.ndim != 1 or x.shape != y.shape or x.size == 0:
-        raise ValueError(f"{what} must be equal non-empty 1-D arrays, not {x.shape}, {y.shape}")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError(f"{what} hold a non-finite value")
-    return x, y
-
-
 def taylor(v, i, v0=0.0, half_width=None, order=5):
     """Coefficients a1, a2, a3 of i(v) = a0 + a1 (v - v0) + a2 (v - v0)^2 + ... near v0.
 
     A polynomial of `order` is fitted to the points within half_width of v0 (all points
     when None); the fit needs two points more than its order, on both sides of v0.
     """
-    v, i = _arrays(v, i, "v and i")
+    v, i = paired_arrays(v, i, "v and i")
     x = v - v0
     keep = np.ones(x.size, bool) if half_width is None else np.abs(x) <= half_width
     if np.count_nonzero(keep) < order + 2:
@@ -84,8 +77,8 @@ def main_side(vgs, idrain, vx, half_width=0.1):
     (vcas is fixed), both fitted within half_width of the middle in vgs. vspan and wspan are
     the spans of the whole sweep, cut where a series would stop rising.
     """
-    vgs, idrain = _arrays(vgs, idrain, "vgs and idrain")
-    _, vx = _arrays(vgs, vx, "vgs and vx")
+    vgs, idrain = paired_arrays(vgs, idrain, "vgs and idrain")
+    _, vx = paired_arrays(vgs, vx, "vgs and vx")
     mid = int(np.argmin(np.abs(vgs - np.median(vgs))))
     near = np.abs(vgs - vgs[mid]) <= half_width
     w = vx[mid] - vx
@@ -319,7 +312,7 @@ def p1db(pin, gain):
 
     Linear between the two levels either side; None when the gain never falls 1 dB.
     """
-    pin, gain = _arrays(pin, gain, "pin and gain")
+    pin, gain = paired_arrays(pin, gain, "pin and gain")
     if pin.size < 2 or np.any(np.diff(pin) <= 0):
         raise ValueError("pin must be two or more levels, strictly rising")
     drop = gain[0] - gain

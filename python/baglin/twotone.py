@@ -2,6 +2,12 @@
 import numpy as np
 
 
+def source_amplitude(pin_dbm):
+    """Peak voltage a side of one tone whose available power from the 100 ohm differential
+    source (50 ohm a side, 2 amp peak differential) is pin_dbm: (2 amp)^2 / (8 * 100 ohm)."""
+    return (8 * 100 * 1e-3 * 10 ** (pin_dbm / 10)) ** 0.5 / 2
+
+
 def dbm(amplitude, r_load):
     """Power of a sine of peak amplitude into r_load, in dBm."""
     return 10 * np.log10(np.abs(amplitude) ** 2 / (2 * r_load) / 1e-3)
