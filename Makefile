@@ -14,13 +14,18 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: main
 
-# controller for ngspice's d_cosim (Icarus); rebuilt when its sources are newer
-rtl: build/rtl/baglin_cal_cosim.vvp
+# controller for ngspice's d_cosim, compiled by Verilator through ngspice's vlnggen; rebuilt when
+# its sources are newer. Built in a folder of its own and moved into place, so that a bench never
+# loads a half-written library
+rtl: build/rtl/baglin_cal_cosim.so
 
-build/rtl/baglin_cal_cosim.vvp: rtl/baglin_cal.sv benches/cosim/baglin_cal_cosim.v
-	mkdir -p build/rtl
-	iverilog -g2012 -Wall -s baglin_cal_cosim -o $@ $^
-	printf '.param baglin_cal_vvp="%s"\n' "$(abspath $@)" > build/rtl/baglin_cal_cosim.param
+build/rtl/baglin_cal_cosim.so: rtl/baglin_cal.sv benches/cosim/baglin_cal_cosim.v
+	rm -rf build/rtl/vl && mkdir -p build/rtl/vl
+	cd build/rtl/vl && ngspice -- vlnggen --top-module baglin_cal_cosim -Wall \
+	  $(abspath benches/cosim/baglin_cal_cosim.v) $(abspath rtl/baglin_cal.sv) > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	test -f build/rtl/vl/baglin_cal_cosim.so || { tail -20 build/rtl/vl/vlnggen.log; exit 1; }
+	mv build/rtl/vl/baglin_cal_cosim.so $@
 
 logic:
 	bash benches/logic.sh

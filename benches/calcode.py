@@ -1,13 +1,12 @@
 """BAGLIN calibration bench: the calibrated code against the same circuit's own g3 zero.
 
 One ngspice process: the power-up calibration of the whole IP (controller in d_cosim), then,
-on the same instances and mismatch draw, the core's quasi-static g3 at the codes around the
-calibrated one, with vcb forced to each code's level as read from the DAC string in that
-same run, and the comparator's untrimmed offset, by bisection with its inputs forced
-(python/baglin/calrun.py). code_error_lsb is the distance from the calibrated code to
-the code where that g3 rises through zero, interpolated between codes, plus three sigma of
-the sense noise in LSB, an estimate from .noise of the sense at this corner's nominal models,
-shared by the corner's samples (python/baglin/sensenoise.py).
+on the same instances and mismatch draw, the core's quasi-static g3 at codes chosen to bracket
+its zero (python/baglin/calrun.py, g3_search_lines), with vcb forced to each code's level as
+read from the DAC string in that same run, the sense's noise from .noise in its integrating
+state, and the comparator's untrimmed offset by bisection with its inputs forced.
+code_error_lsb is the distance from the calibrated code to the code where that g3 rises through
+zero, interpolated between the bracketing codes, plus three sigma of the sense noise in LSB.
 """
 import pathlib
 import sys
@@ -15,49 +14,41 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
-from baglin import bench, calrun, g3fit, sensenoise  # noqa: E402
-
-START_CODE = 16          # the untrimmed code the search starts from
+from baglin import bench, calrun, g3fit  # noqa: E402
 
 
 def main():
     folder = bench.environment()
     vdd = bench.corner_vdd()
 
-    cal_code, cal_time, core = calrun.calibrate_and_g3(folder, vdd)
-    codes, g3 = np.array(core["codes"], float), core["g3"]
+    cal_code, cal_time, core, _ = calrun.calibrate_and_zero(folder, vdd)
+    codes, g3 = np.array(core["codes"], float), np.array(core["g3"])
     for c, value, vcb in zip(core["codes"], g3, core["vcb"]):
         print(f"code {c}: vcb {vcb:.5f} V, core g3 {value * 1e3:+.4f} mA/V3")
-    misses = g3fit.monotonic(codes, g3)
-    inside = bool(np.any(g3 < 0) and np.any(g3 >= 0))
-    if inside:
-        zero = g3fit.zero_code(codes, g3)
-        distance = abs(cal_code - zero)
-    else:
-        # the zero lies beyond the codes measured: the distance exceeds the span, which is
-        # printed as a lower bound (and is already a miss)
-        zero = float("nan")
-        distance = float(calrun.CODE_SPAN)
-        print(f"the core's g3 keeps one sign over codes {codes[0]:g} to {codes[-1]:g}: "
-              f"code_error_lsb is a lower bound")
+    lo, hi = core["bracket"]
+    if core["no_zero"]:
+        side = "negative" if hi > 31 else "positive"
+        raise RuntimeError(f"the core's g3 is {side} at code {lo if hi > 31 else hi}, the end "
+                           "of the range on the zero's side: it keeps one sign over codes 0 to 31")
+    if core["unbracketed"] or hi != lo + 1:
+        raise RuntimeError(f"the search stopped with the zero between codes {lo} and {hi}")
+    zero = g3fit.zero_code(codes, g3)
+    if not lo <= zero <= hi:
+        raise RuntimeError(f"the fitted zero {zero:.3f} lies outside the deck's bracket {lo}..{hi}")
+    distance = abs(cal_code - zero)
+    dg3 = (g3[list(core["codes"]).index(hi)] - g3[list(core["codes"]).index(lo)])
 
-    noise = sensenoise.noise_lsb(folder, vdd)
-    error = distance + 3 * noise["noise_lsb"]
-    at = {c: v for c, v in zip(core["codes"], g3)}
     print(f"cal_code = {cal_code}")
     print(f"cal_time_us = {cal_time:.4f}")
     print(f"zero_code = {zero:.4f}")
-    print(f"zero_in_window = {int(inside)}")
+    print(f"g3_runs = {len(core['codes'])}")
     print(f"distance_lsb = {distance:.4f}")
-    print(f"noise_lsb = {noise['noise_lsb']:.4f}")
-    print(f"sense_mv_per_lsb = {noise['mv_per_lsb']:.4f}")
-    if START_CODE in at:
-        print(f"g3_before = {at[START_CODE] * 1e3:.4f}")
-    print(f"g3_after = {at[cal_code] * 1e3:.4f}")
+    print(f"dg3_ma_per_code = {dg3 * 1e3:.4f}")
+    print(f"g3_before = {core['start'] * 1e3:.4f}")
+    print(f"g3_after = {g3[list(core['codes']).index(cal_code)] * 1e3:.4f}"
+          if cal_code in core["codes"] else "g3 at the calibrated code: not measured")
     print(f"comp_offset_mv = {core['comp_offset_mv']:.4f}")
-    print(f"comp_offset_lsb = {core['comp_offset_mv'] / noise['mv_per_lsb']:.4f}")
-    print(f"monotonic_misses = {len(misses)}")
-    print(f"code_error_lsb = {error:.4f}")
+    print(f"monotonic_misses = {len(g3fit.monotonic(codes, g3))}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 calcode reads the core's g3 in the process that calibrated, after alterparam and reset, on the
 same instances. This bench shows, at one seed, that what it reads is that circuit's: it runs
-calrun.calibrate_and_g3 as calcode does, then the g3 runs alone in a second process of the same
+calrun.calibrate_and_zero as calcode does, then the g3 runs alone in a second process of the same
 deck text (so the kit draws the same circuit), with vcb forced to the same levels, and prints
 the largest difference. Run with mismatch: `signoff sim signoff/baglin.toml g3same --corner tt
 --samples 2` (outside CI).
@@ -19,7 +19,7 @@ from baglin import bench, calrun  # noqa: E402
 def main():
     folder = bench.environment()
     vdd = bench.corner_vdd()
-    cal_code, _, core = calrun.calibrate_and_g3(folder, vdd)
+    cal_code, _, core, _ = calrun.calibrate_and_zero(folder, vdd)
     levels = dict(zip(core["codes"], core["vcb"]))
     again = calrun.g3_again(folder, vdd, levels)
     diff = np.abs(np.array(again["g3"]) - np.array(core["g3"]))

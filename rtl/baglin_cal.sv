@@ -37,33 +37,25 @@ module baglin_cal (
   state_t     st, n_st;
   logic [3:0] cnt, n_cnt;
   logic [2:0] k, n_k;
-  logic [4:0] n_code;
 
   always_comb begin
-    n_st   = st;
-    n_cnt  = cnt + 4'd1;
-    n_k    = k;
-    n_code = code;
+    n_st  = st;
+    n_cnt = cnt + 4'd1;
+    n_k   = k;
     case (st)
       RST: begin
-        n_st   = START;
-        n_cnt  = 4'd0;
-        n_code = MID;
+        n_st  = START;
+        n_cnt = 4'd0;
       end
-      START: begin
-        n_code = MID;
+      START:
         if (cnt == START_LAST) begin
           n_st  = BIT;
           n_cnt = 4'd0;
           n_k   = 3'd4;
         end
-      end
       BIT:
-        if (cnt == SLOT_A) begin
-          // decision: keep bit k on cmp = 0
-          n_code[k] = ~cmp;
-          if (k == 3'd0) n_st = HOLD;
-          else           n_code[k - 3'd1] = 1'b1;
+        if (cnt == SLOT_A && k == 3'd0) begin
+          n_st = HOLD;
         end else if (cnt == SLOT_B) begin
           n_cnt = 4'd0;
           n_k   = k - 3'd1;
@@ -78,12 +70,12 @@ module baglin_cal (
 
   always_comb
     case (n_cnt)
-      4'd0:       slot = 6'b010000;  // S1  +d
-      4'd1, 4'd2: slot = 6'b011100;  // S2, S3  -d/2
-      4'd3:       slot = 6'b010110;  // S4  -d
-      4'd4, 4'd5: slot = 6'b011010;  // S5, S6  +d/2
+      4'd0, 4'd2: slot = 6'b011100;  // S1, S3  -d/2
+      4'd1:       slot = 6'b010000;  // S2  +d
+      4'd3, 4'd5: slot = 6'b011010;  // S4, S6  +d/2
+      4'd4:       slot = 6'b010110;  // S5  -d
       4'd6:       slot = 6'b100011;  // A  strobe
-      default:    slot = 6'b100000;  // B  next code
+      default:    slot = 6'b100000;  // B  pre
     endcase
 
   // registered outputs
@@ -92,7 +84,6 @@ module baglin_cal (
       st   <= RST;
       cnt  <= 4'd0;
       k    <= 3'd4;
-      code <= MID;
       {pre, step, half, phase, chop, strobe} <= 6'b100000;
       pd   <= 1'b1;
       done <= 1'b0;
@@ -100,7 +91,6 @@ module baglin_cal (
       st   <= n_st;
       cnt  <= n_cnt;
       k    <= n_k;
-      code <= n_code;
       case (n_st)
         START: begin
           {pre, step, half, phase, chop, strobe} <= 6'b100000;
@@ -123,6 +113,20 @@ module baglin_cal (
           done <= 1'b0;
         end
       endcase
+    end
+
+  // Decide on the falling edge half way through A, not at the next rising edge: the comparator
+  // has decided by then, and the next trial code gets 75 ns instead of 50 to settle on the
+  // replicas' gates before pre ends.
+  always_ff @(negedge clk or negedge rst_s)
+    if (!rst_s) begin
+      code <= MID;
+    end else if (st == BIT && cnt == SLOT_A) begin
+      // keep bit k on cmp = 0, then try the next bit
+      code[k] <= ~cmp;
+      if (k != 3'd0) code[k - 3'd1] <= 1'b1;
+    end else if (st != BIT && st != HOLD) begin
+      code <= MID;
     end
 
 endmodule

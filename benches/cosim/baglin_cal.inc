@@ -1,7 +1,5 @@
 * baglin_cal through d_cosim
-* needs: ROOT, .param vdd, nodes clk rst_n cmp
-* path of the compiled controller, written beside the .vvp
-.include $ROOT/build/rtl/baglin_cal_cosim.param
+* needs: .param vdd, nodes clk rst_n cmp, and baglin_cal_cosim.so (make rtl) in the run folder
 
 * inputs: one threshold at vdd/2, no unknown band
 .model baglin_cal_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
@@ -10,7 +8,9 @@ abaglin_cal_in [clk rst_n cmp] [baglin_cal_clk baglin_cal_rst_n baglin_cal_cmp] 
 
 * controller: d_in clk rst_n cmp
 * d_out code[4:0] pre step half phase chop strobe pd done
-.model baglin_cal_dut d_cosim simulation="ivlng" sim_args=[{baglin_cal_vvp}] delay=50p
+* Verilator, not Icarus: Icarus's ivlng runs vvp in a thread of its own, and after a reset the
+* two threads deadlocked now and then (both waiting on their condition variables)
+.model baglin_cal_dut d_cosim simulation="./baglin_cal_cosim.so" delay=50p
 abaglin_cal [baglin_cal_clk baglin_cal_rst_n baglin_cal_cmp]
 + [baglin_cal_c4 baglin_cal_c3 baglin_cal_c2 baglin_cal_c1 baglin_cal_c0
 + baglin_cal_pre baglin_cal_step baglin_cal_half baglin_cal_phase baglin_cal_chop

@@ -1,19 +1,20 @@
 """The whole circuit on transistors: power-up, calibration, hold, and what is read after it.
 
-One deck holds the IP, its controller through d_cosim, and bench hooks: resistors whose value
-is a .param, 1 mohm when joined and 1 Tohm when open. The first run (hooks open) is the
-power-up calibration. Later runs in the same ngspice process (alterparam, reset) keep every
-instance and its mismatch draw: they open the controller's pd and pre links, hold both high as
-in hold, and force the core's vcb or its gates, so what they measure belongs to the circuit
-that calibrated. The controller does not survive a reset (d_cosim's outputs stay low), which
-the hooks make harmless.
+One deck holds the IP, its controller through d_cosim (Verilator), and bench hooks: resistors
+whose value is a .param, 1 mohm when joined and 1 Tohm when open. The first run (hooks open) is
+the power-up calibration. Later runs in the same ngspice process (alterparam, reset) keep every
+instance and its mismatch draw: they open the controller's links, hold its pins as in hold, and
+force the core's vcb or its gates, so what they measure belongs to the circuit that calibrated.
+In those runs rst_n stays low, so the controller sits in reset.
 """
 import pathlib
 import shutil
 
+import numpy as np
+
 from . import bench, coreg3, twotone
 
-VVP = bench.ROOT / "build/rtl/baglin_cal_cosim.vvp"
+LIBRARY = bench.ROOT / "build/rtl/baglin_cal_cosim.so"
 COSIM = bench.ROOT / "benches/cosim/baglin_cal.inc"
 
 T_RAMP = 0.5e-6          # supply ramp, 0 to vdd
@@ -22,30 +23,28 @@ T_CAL = 3.6e-6           # end of the calibration run; done rises near 2.8 us
 F_TONE = 2.44e9
 TONE_WINDOW = 30 / 2.44e9  # 30 periods of 2.44 GHz
 JOIN, OPEN = 1e-3, 1e12
-CODE_SPAN = 2            # the core's g3 at the calibrated code and 2 codes either side
+START_CODE = 16          # the untrimmed code the search starts from
+MAX_G3_RUNS = 12         # a walk from one end to the other and its bisection take 10
 T_STB = 5e-9             # offset runs: the strobe rises here, cmp is read 9 ns later
 OFFSET_SPAN, OFFSET_STEPS = 8e-3, 8   # bisection over +-8 mV: 0.06 mV at the end
 BASE_QUARTER, QUARTERS_A_CODE = 4, 4   # canc_dac: code k's vcb is tap q(4k+4)
 
 
 def cosim(folder):
-    """The controller's include, reading the .vvp copied into the run folder.
+    """The controller's include, loading the library copied into the run folder.
 
     pre, strobe and pd leave the controller on nodes of their own (dpre_c, dstrobe_c,
     dpd_c), so that the bench's hooks can hold them after the calibration run.
     """
-    if not VVP.is_file():
-        raise RuntimeError(f"{VVP} is missing: run 'make rtl' first")
-    shutil.copy(VVP, pathlib.Path(folder) / VVP.name)
+    if not LIBRARY.is_file():
+        raise RuntimeError(f"{LIBRARY} is missing: run 'make rtl' first")
+    shutil.copy(LIBRARY, pathlib.Path(folder) / LIBRARY.name)
     text = COSIM.read_text()
-    old = ".include $ROOT/build/rtl/baglin_cal_cosim.param"
     outs = "+ [dcode4 dcode3 dcode2 dcode1 dcode0 dpre dstep dhalf dphase dchop dstrobe dpd ddone]"
     ours = outs.replace(" dpre ", " dpre_c ").replace(" dpd ", " dpd_c ").replace(
         " dstrobe ", " dstrobe_c ")
-    for piece in (old, outs):
-        if text.count(piece) != 1:
-            raise RuntimeError(f"{COSIM} no longer holds '{piece}' once")
-    text = text.replace(old, f'.param baglin_cal_vvp="{VVP.name}"')
+    if text.count(outs) != 1:
+        raise RuntimeError(f"{COSIM} no longer holds '{outs}' once")
     return text.replace(outs, ours)
 
 
@@ -191,54 +190,186 @@ def g3_again(folder, vdd, levels, name="g3again"):
     return coreg3.analyse(folder, list(levels), prefix="g3again")
 
 
-def calibrate_and_g3(folder, vdd, name="calg3"):
-    """Calibration, then the same circuit's own g3 at the codes around the calibrated one.
+def g3_weights():
+    """Weights that give g3 from the odd parts at coreg3's levels +-1 .. +-4 units.
 
-    Run 1 calibrates and reads every code's vcb from the DAC string in hold. Runs 2 open the
-    controller's links, hold pd and pre high, force vcb to one code's level and step the
-    core's gates around vbn (coreg3's levels), at the codes within CODE_SPAN of the result.
-    Runs 3 force the comparator's inputs and pulse its strobe: the offset by bisection.
+    The same least squares as g3fit.odd_fit (g1, g3 and g5 on the odd part), written as one
+    row, so that the deck can steer its search by the sign of g3 between runs.
     """
-    # every vector used after a reset is made before the first analysis
-    lines = [".control", "let taps = vector(32)", "let cal_code = 0", "let vf = 0",
-             "let lo = 0", "let hi = 0", "let om = 0", "let cmpv = 0", "let nhigh = 0",
-             f"let olo = {-OFFSET_SPAN}", f"let ohi = {OFFSET_SPAN}",
-             *run1_lines(vdd)]
-    lines += [f"meas tran tap{c} find v({tap(c)}) at={T_CAL - 10e-9}" for c in range(32)]
-    lines += [f"let taps[{c}] = tap{c}" for c in range(32)]
-    lines += ['echo "taps read = 32"', "let lo = cal_code - %d" % CODE_SPAN,
-              "let hi = cal_code + %d" % CODE_SPAN,
-              *HOLD_AND_FORCE]
-    for c in range(32):
-        lines += [f"if (lo le {c}) and (hi ge {c})", f"  let vf = taps[{c}]",
-                  *["  " + line for line in g3_run(c)], "end"]
-    # the comparator's offset on the same instances: p - n where cmp flips, by bisection
-    lines += ["alterparam gs = 0", f"alterparam chook = {JOIN}", "option reltol=1e-4"]
+    x = np.arange(1, 5) * coreg3.UNIT
+    scale = x.max()
+    basis = np.stack([(x / scale) ** p for p in (1, 3, 5)], axis=1)
+    return np.linalg.pinv(basis)[1] / scale ** 3
+
+
+def level_windows():
+    """(from, to) of each of coreg3's levels, its last T_AVG."""
+    return [((n + 1) * coreg3.T_LEVEL - coreg3.T_AVG, (n + 1) * coreg3.T_LEVEL)
+            for n in range(len(coreg3.LEVELS))]
+
+
+def g3_search_lines(max_runs=MAX_G3_RUNS):
+    """Control lines that bracket the zero of the core's g3 over the codes.
+
+    Starts at the calibrated code cc and walks toward the zero, the sign of g3 giving the side,
+    in steps of 1, 2, 4 .. codes (clipped to 0 and 31), then bisects inside the bracket.
+    lo is the highest code seen with g3 < 0, hi the lowest with g3 >= 0 (-1 and 32 while
+    unknown). Stops when hi = lo + 1, or when the end code has the same sign (no zero:
+    nozero = 1), or after max_runs runs (unbracketed = 1). Every run writes its level currents
+    to g3core_CODE.dat and echoes g3_deck_CODE, the deck's own g3 in mA/V3.
+    """
+    weights = g3_weights()
+    odd = []
+    for k in range(1, 5):
+        plus, minus = coreg3.LEVELS.index(k), coreg3.LEVELS.index(-k)
+        odd.append(f"(lv[{plus}] - lv[{minus}])/2")
+    g3_expr = " + ".join(f"({w:.10g})*{o}" for w, o in zip(weights, odd))
+    t_stop = coreg3.pwl()[1]
+    lines = ["let cc = cal_code", "let lo = -1", "let hi = 32", "let nruns = 0",
+             "let nozero = 0", "let unbracketed = 0", "let searching = 1", "let gstep = 1",
+             "while searching > 0",
+             "  let vf = taps[cc]",
+             "  alterparam vcbf = $&vf",
+             "  reset",
+             f"  tran 50p {t_stop:.4g} 0 50p",
+             "  let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
+             f"  meas tran vcb_now find v(xip.vcb) at={t_stop / 2:.4g}"]
+    for n, (a, b) in enumerate(level_windows()):
+        lines += [f"  meas tran lvm avg idiff from={a:.4g} to={b:.4g}", f"  let lv[{n}] = lvm"]
+    lines += [f"  let gnow = {g3_expr}",
+              "  let gnow_ma = gnow*1e3",
+              '  echo "vcb_tap_$&cc = $&vf"',
+              '  echo "vcb_forced_$&cc = $&vcb_now"',
+              '  echo "g3_deck_$&cc = $&gnow_ma"',
+              "  wrdata g3core_{$&cc}.dat v(st) idiff",
+              "  let nruns = nruns + 1",
+              "  let measured[cc] = 1",
+              "  if gnow < 0",
+              "    if cc gt lo",
+              "      let lo = cc",
+              "    end",
+              "  else",
+              "    if cc lt hi",
+              "      let hi = cc",
+              "    end",
+              "  end",
+              "  let next = -1",
+              "  if (lo ge 0) and (hi le 31)",
+              "    if hi - lo gt 1",
+              "      let next = floor((lo + hi)/2)",
+              "    end",
+              "  else",
+              "    if hi gt 31",
+              "      if lo eq 31",
+              "        let nozero = 1",
+              "      else",
+              "        let next = lo + gstep",
+              "      end",
+              "    else",
+              "      if hi eq 0",
+              "        let nozero = 1",
+              "      else",
+              "        let next = hi - gstep",
+              "      end",
+              "    end",
+              "    let next = (next gt 31)*31 + (next le 31)*next",
+              "    let next = (next ge 0)*next",
+              "    let gstep = 2*gstep",
+              "  end",
+              "  if (next lt 0) or (nozero gt 0)",
+              "    let searching = 0",
+              "  else",
+              f"    if nruns ge {max_runs}",
+              "      let unbracketed = 1",
+              "      let searching = 0",
+              "    else",
+              "      let cc = next",
+              "    end",
+              "  end",
+              "end",
+              'echo "g3_runs = $&nruns"',
+              'echo "zero_lo = $&lo"',
+              'echo "zero_hi = $&hi"',
+              'echo "no_zero = $&nozero"',
+              'echo "unbracketed = $&unbracketed"']
+    return lines
+
+
+def offset_lines(vdd):
+    """Control lines for the comparator's offset on the same instances: p - n where cmp flips,
+    by bisection with its inputs forced and its strobe pulsed."""
+    lines = ["alterparam gs = 0", f"alterparam chook = {JOIN}", "option reltol=1e-4"]
     for _ in range(OFFSET_STEPS):
         lines += ["let om = (olo + ohi)/2", "alterparam vos = $&om", "reset",
                   f"tran 0.1n {T_STB + 10e-9:.4g} 0 0.1n",
                   f"meas tran cmpv find v(cmp) at={T_STB + 9e-9:.4g}",
                   f"if cmpv gt {0.5 * vdd}", "  let ohi = om", "  let nhigh = nhigh + 1",
                   "else", "  let olo = om", "end"]
-    lines += ["let comp_offset_mv = (olo + ohi)/2*1e3",
-              'echo "comp_offset_mv = $&comp_offset_mv"', 'echo "offset_high = $&nhigh"',
-              ".endc", ".end"]
-    log = bench.ngspice(deck(folder, vdd, title="BAGLIN calibration and the core's g3")
+    return lines + ["let comp_offset_mv = (olo + ohi)/2*1e3",
+                    'echo "comp_offset_mv = $&comp_offset_mv"', 'echo "offset_high = $&nhigh"']
+
+
+def calibrate_and_zero(folder, vdd, name="calg3", extra=()):
+    """Calibration, then where the same circuit's own g3 crosses zero, and its comparator offset.
+
+    Run 1 calibrates and reads every code's vcb from the DAC string in hold. Runs 2 open the
+    controller's links, hold pd and pre high, force vcb to one code's level and step the core's
+    gates around vbn (coreg3's levels): g3_search_lines brackets the zero, and one more run takes
+    the untrimmed code (START_CODE) if the search did not. Runs 3 force the comparator's inputs
+    and pulse its strobe: the offset by bisection. extra holds further control lines (run on the
+    same instances before the offset runs). Returns the calibrated code, the calibration time,
+    and the core's g3 at every code measured (fitted in Python from each run's currents).
+    """
+    # every vector used after a reset is made before the first analysis
+    lines = [".control", "let taps = vector(32)", "let measured = vector(32)*0", "let lv = vector(%d)" % len(coreg3.LEVELS),
+             "let cal_code = 0", "let vf = 0", "let vcb_now = 0", "let lvm = 0", "let gnow = 0",
+             "let gnow_ma = 0", "let cc = 0", "let lo = 0", "let hi = 0", "let next = 0",
+             "let nruns = 0", "let nozero = 0", "let unbracketed = 0", "let searching = 0",
+             "let gstep = 0",
+             "let om = 0", "let cmpv = 0", "let nhigh = 0",
+             f"let olo = {-OFFSET_SPAN}", f"let ohi = {OFFSET_SPAN}",
+             *run1_lines(vdd)]
+    lines += [f"meas tran tap{c} find v({tap(c)}) at={T_CAL - 10e-9}" for c in range(32)]
+    lines += [f"let taps[{c}] = tap{c}" for c in range(32)]
+    lines += ['echo "taps read = 32"', *HOLD_AND_FORCE, *g3_search_lines()]
+    # the untrimmed code, unless the search measured it
+    lines += [f"if measured[{START_CODE}] eq 0",
+              f"  let vf = taps[{START_CODE}]",
+              "  alterparam vcbf = $&vf", "  reset",
+              f"  tran 50p {coreg3.pwl()[1]:.4g} 0 50p",
+              "  let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
+              f"  wrdata g3start_{START_CODE}.dat v(st) idiff",
+              "end"]
+    lines += list(extra)
+    lines += offset_lines(vdd) + [".endc", ".end"]
+    log = bench.ngspice(deck(folder, vdd, title="BAGLIN calibration and the core's g3 zero")
                         + "\n".join(lines) + "\n", folder, name)
-    found = bench.figures(log, ["cal_code", "cal_time_us", "pins_off_rail"])
+    found = bench.figures(log, ["cal_code", "cal_time_us", "pins_off_rail", "g3_runs", "zero_lo",
+                                "zero_hi", "no_zero", "unbracketed", "comp_offset_mv",
+                                "offset_high"])
     check_rails(found)
-    code = int(round(found["cal_code"]))
-    codes = [c for c in range(32) if abs(c - code) <= CODE_SPAN]
-    levels = bench.figures(log, [f"vcb_tap_{c}" for c in codes]
-                           + [f"vcb_forced_{c}" for c in codes])
-    for c in codes:
-        if abs(levels[f"vcb_forced_{c}"] - levels[f"vcb_tap_{c}"]) > 1e-5:
-            raise RuntimeError(f"vcb at code {c} is not where it was forced")
-    core = coreg3.analyse(folder, codes)
-    core["vcb"] = [levels[f"vcb_tap_{c}"] for c in codes]
-    offset = bench.figures(log, ["comp_offset_mv", "offset_high"])
-    if offset["offset_high"] in (0, OFFSET_STEPS):
+    if found["offset_high"] in (0, OFFSET_STEPS):
         raise RuntimeError(f"comparator offset beyond +-{OFFSET_SPAN * 1e3:g} mV: "
                            "the bisection never changed direction")
-    core["comp_offset_mv"] = offset["comp_offset_mv"]
-    return code, found["cal_time_us"], core
+    code = int(round(found["cal_code"]))
+    figures = bench.all_figures(log)
+    codes = sorted(int(key.rsplit("_", 1)[1]) for key in figures if key.startswith("g3_deck_"))
+    for c in codes:
+        if abs(figures[f"vcb_forced_{c}"] - figures[f"vcb_tap_{c}"]) > 1e-5:
+            raise RuntimeError(f"vcb at code {c} is not where it was forced")
+    core = coreg3.analyse(folder, codes)
+    for c, g3 in zip(codes, core["g3"]):
+        deck_g3 = figures[f"g3_deck_{c}"] * 1e-3
+        if (deck_g3 < 0) != (g3 < 0) and abs(g3 - deck_g3) > 1e-3 * max(abs(g3), 1e-4):
+            raise RuntimeError(f"code {c}: the deck's g3 ({deck_g3:.4g}) and the fit ({g3:.4g}) "
+                               "disagree in sign")
+    core["vcb"] = [figures[f"vcb_tap_{c}"] for c in codes]
+    core["g3_deck"] = [figures[f"g3_deck_{c}"] * 1e-3 for c in codes]
+    start = (f"{folder}/g3core_{START_CODE}.dat" if START_CODE in codes
+             else f"{folder}/g3start_{START_CODE}.dat")
+    core["start"] = coreg3.g3_of(start)["g3"]
+    core["comp_offset_mv"] = found["comp_offset_mv"]
+    core["no_zero"] = bool(found["no_zero"])
+    core["unbracketed"] = bool(found["unbracketed"])
+    core["bracket"] = (int(found["zero_lo"]), int(found["zero_hi"]))
+    return code, found["cal_time_us"], core, log

@@ -56,7 +56,8 @@ module tb_baglin_cal;
   integer cmp_mode = 0;
   real    zero = 0.0;
 
-  // valid from a few ns after strobe rises until just after it falls
+  // valid from a few ns after strobe rises until just after it falls; the controller reads it
+  // at the falling edge half way through A
   always @(posedge strobe) if (cmp_mode == 0) #3 cmp = (($itor(code) - 0.5) > zero);
   always @(negedge strobe) if (cmp_mode == 0) #1 cmp = 1'bx;
 
@@ -76,18 +77,13 @@ module tb_baglin_cal;
 
   // reference: n counts the rising edges that saw rst_n high
   realtime    t_edge = -1.0;
+  realtime    t_nedge = -1.0;
   realtime    t_rel = -1.0;
   realtime    t_fall = -1.0;
   logic       tie_counts = 1'b1;
-  logic       cmp_edge;
   integer     n = 0;
   logic [4:0] res_m = 5'd0;
   integer     cmp_unknown = 0;
-
-  always @(posedge clk) begin
-    t_edge = $realtime;
-    cmp_edge = cmp;
-  end
 
   always @(posedge rst_n) t_rel = $realtime;
 
@@ -97,22 +93,27 @@ module tb_baglin_cal;
     res_m = 5'd0;
   end
 
+  // count the last rising edge (called an eighth of a period after it)
   task automatic advance;
-    integer d;
     if (rst_n === 1'b1 && t_rel > t_fall &&
-        (t_rel < t_edge || (t_rel == t_edge && tie_counts))) begin
+        (t_rel < t_edge || (t_rel == t_edge && tie_counts)))
       n = n + 1;
-      // decisions at the edges that start B, and at the last into hold
-      d = n - (FIRST_BIT + 7);
-      if (d >= 0 && d <= 4 * BIT_CLOCKS && d % BIT_CLOCKS == 0) begin
-        if (cmp_edge !== 1'b0 && cmp_edge !== 1'b1) cmp_unknown = cmp_unknown + 1;
-        res_m[4 - d / BIT_CLOCKS] = ~cmp_edge;
-      end
+  endtask
+
+  // the decision of bit k at the falling edge of its A clock
+  function automatic logic in_a;
+    return n >= FIRST_BIT && n < FIRST_HOLD && (n - FIRST_BIT) % BIT_CLOCKS == 6;
+  endfunction
+
+  task automatic decide;
+    if (rst_n === 1'b1 && in_a()) begin
+      if (cmp !== 1'b0 && cmp !== 1'b1) cmp_unknown = cmp_unknown + 1;
+      res_m[4 - (n - FIRST_BIT) / BIT_CLOCKS] = ~cmp;
     end
   endtask
 
-  // expected levels after edge n
-  function automatic logic [12:0] expected;
+  // expected levels after edge n; late: after the falling edge that follows it
+  function automatic logic [12:0] expected(input logic late);
     integer j, s, kb;
     logic [4:0] c;
     logic e_pre, e_step, e_half, e_phase, e_chop, e_strobe;
@@ -122,14 +123,16 @@ module tb_baglin_cal;
     j = (n - FIRST_BIT) / BIT_CLOCKS;
     s = (n - FIRST_BIT) % BIT_CLOCKS;
     kb = 4 - j;
-    // S1 +d, S2 S3 -d/2, S4 -d, S5 S6 +d/2, A strobe, B next trial code
+    // S1 -d/2, S2 +d, S3 -d/2, S4 +d/2, S5 -d, S6 +d/2, A strobe, B pre
     e_step   = (s <= 5);
-    e_half   = (s == 1 || s == 2 || s == 4 || s == 5);
-    e_phase  = (s >= 1 && s <= 3);
+    e_half   = (s == 0 || s == 2 || s == 3 || s == 5);
+    e_phase  = (s == 0 || s == 2 || s == 4);
     e_chop   = (s >= 3 && s <= 6);
     e_strobe = (s == 6);
     e_pre    = (s >= 6);
-    c = (s == 7) ? (res_m | (5'd1 << (kb - 1))) : (res_m | (5'd1 << kb));
+    // the trial code with bit k set, until A's falling edge decides bit k and sets bit k - 1
+    if ((s == 6 && late) || s == 7) c = (kb > 0) ? (res_m | (5'd1 << (kb - 1))) : res_m;
+    else                            c = res_m | (5'd1 << kb);
     return {c, e_pre, e_step, e_half, e_phase, e_chop, e_strobe, 1'b0, 1'b0};
   endfunction
 
@@ -150,31 +153,48 @@ module tb_baglin_cal;
   integer calibrations = 0;
   integer strobe_seen = 0;
 
-  always @(negedge clk) begin : cycle_check
+  // check the outputs an eighth of a period after a rising edge, a quarter after a falling one
+  task automatic check(input logic late);
     integer nx;
     logic [12:0] e, o;
-    advance();
-    if (check_on) begin
-      e = expected();
-      o = outputs();
-      nx = count_x();
-      unknowns = unknowns + nx;
-      cycles_checked = cycles_checked + 1;
-      if (nx != 0 || o !== e) begin
-        if (cycle_errors < 10)
-          $display("  t=%0t n=%0d got code=%0d %b, want code=%0d %b (pre step half phase chop strobe pd done)",
-                   $time, n, o[12:8], o[7:0], e[12:8], e[7:0]);
-        cycle_errors = cycle_errors + 1;
-      end
+    e = expected(late);
+    o = outputs();
+    nx = count_x();
+    unknowns = unknowns + nx;
+    cycles_checked = cycles_checked + 1;
+    if (nx != 0 || o !== e) begin
+      if (cycle_errors < 10)
+        $display("  t=%0t n=%0d got code=%0d %b, want code=%0d %b (pre step half phase chop strobe pd done)",
+                 $time, n, o[12:8], o[7:0], e[12:8], e[7:0]);
+      cycle_errors = cycle_errors + 1;
     end
+  endtask
+
+  // half periods are counted in their own time steps, apart from any release at an edge
+  always @(posedge clk) begin : rise
+    t_edge = $realtime;
+    #(TCLK / 16) advance();
+    #(TCLK / 16) if (check_on) check(1'b0);
   end
 
-  // outputs change only at a rising edge or at reset
+  always @(negedge clk) begin : fall
+    t_nedge = $realtime;
+    decide();
+    #(TCLK / 4) if (check_on) check(1'b1);
+  end
+
+  // outputs change only at a rising edge or at reset; the code also at a falling edge
   integer off_edge = 0;
 
-  always @(code or pre or step or half or phase or chop or strobe or pd or done)
+  always @(pre or step or half or phase or chop or strobe or pd or done)
     if (check_on && $realtime != t_edge && $realtime != t_fall) begin
       if (off_edge < 10) $display("  t=%0t output changed off the clock edge", $time);
+      off_edge = off_edge + 1;
+    end
+
+  always @(code)
+    if (check_on && $realtime != t_edge && $realtime != t_nedge && $realtime != t_fall) begin
+      if (off_edge < 10) $display("  t=%0t code changed off the clock edges", $time);
       off_edge = off_edge + 1;
     end
 
