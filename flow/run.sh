@@ -14,14 +14,41 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 export FLOW_HOME PDK_ROOT
 
 rm -rf "$run"
-mkdir -p "$run/tmp"
+mkdir -p "$run"
 run=$(cd "$run" && pwd)
-export TMPDIR=$run/tmp
+# Yosys's ABC pass can hang where TMPDIR is long and TERM is unset: a short TMPDIR of its own
+TMPDIR=$(mktemp -d /tmp/bgl.XXXXXX)
+export TMPDIR TERM=${TERM:-xterm}
+trap 'rm -rf "$TMPDIR"' EXIT
 export WORK_HOME=$run FLOW_DIR=$root/flow RTL_DIR=$root/rtl
+orfs() {
+  ( cd "$run" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+      WORK_HOME="$run" "$@" )
+}
 
 start=$(date +%s)
-( cd "$run" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-    WORK_HOME="$run" finish ) > "$run/flow.log" 2>&1 || {
+
+# synthesise with a bound (about a minute when it finishes), once more after a hang
+synth_limit=300
+for attempt in 1 2; do
+  set +e
+  timeout --kill-after=10 $synth_limit bash -c "$(declare -f orfs); run=$run root=$root orfs synth" \
+    > "$run/synth_$attempt.log" 2>&1
+  status=$?
+  set -e
+  [ $status -eq 0 ] && break
+  if [ $status -ne 124 ] && [ $status -ne 137 ]; then
+    tail -40 "$run/synth_$attempt.log"; echo "flow: synthesis failed, see $run/synth_$attempt.log" >&2; exit 1
+  fi
+  echo "flow: synthesis attempt $attempt did not finish within $synth_limit s (a hang of Yosys's ABC); its results are removed"
+  orfs clean_synth > /dev/null 2>&1 || true
+  if [ $attempt -eq 2 ]; then
+    echo "flow: synthesis hung twice; no figures" >&2; exit 1
+  fi
+done
+echo "flow: synthesis finished in attempt $attempt"
+
+( orfs finish ) > "$run/flow.log" 2>&1 || {
   tail -40 "$run/flow.log"; echo "flow: ORFS failed, see $run/flow.log" >&2; exit 1; }
 echo "flow: ORFS finished in $(( $(date +%s) - start )) s"
 
