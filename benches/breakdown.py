@@ -334,7 +334,8 @@ def write(parts, misses, doc):
              "Verilog-A model of the lna (model/baglin_lna.va), with its parameters fitted "
              "from block simulations of the transistors at each corner (lna_core extracted, "
              "every other block its schematic); none is a transistor figure.", "",
-             "Two tones at 2.440 and 2.450 GHz, -30 dBm a tone, the canceller's bias at each "
+             f"Two tones at {iip3.F1 / 1e9:.3f} and {iip3.F2 / 1e9:.3f} GHz, -30 dBm a tone, the "
+             "canceller's bias at each "
              "code's DAC level. The improvement is the best code's IIP3 less the IIP3 with "
              "the canceller biased off (k1 = k2 = k3 = 0, its Cp, Cgc, Cgd3 and Rb kept); the "
              "next column takes the code nearest the model's quasi-static g3 zero instead, "

@@ -290,7 +290,7 @@ def drive(replot=False):
         write_json("two_tone", {"run": model_run, **sweep})
         plot_two_tone(sweep, f"code {sweep.get('code', '?')}, model",
                       f"Two-tone output power and IM3 at tt, code {sweep.get('code', '?')} "
-                      f"(the model's g3 zero), tones at 2.440 and 2.450 GHz; IIP3 "
+                      f"(the model's g3 zero), tones at {iip3.F1 / 1e9:.3f} and {iip3.F2 / 1e9:.3f} GHz; IIP3 "
                       f"{sweep['iip3_dbm']:.2f} dBm fitted at or below -25 dBm a tone; model.",
                       model_run)
     else:
@@ -298,8 +298,8 @@ def drive(replot=False):
         write_json("two_tone", {"run": {**run, "what": f"transistor two-tone sweep at code {CODE}"},
                                 **sweep})
         plot_two_tone(sweep, f"code {CODE}, extracted core",
-                      f"Two-tone output power and IM3 at tt, code {CODE}, tones at 2.440 and "
-                      f"2.450 GHz (benches/iip3.py's deck); IIP3 {sweep['iip3_dbm']:.2f} dBm "
+                      f"Two-tone output power and IM3 at tt, code {CODE}, tones at {iip3.F1 / 1e9:.3f} and "
+                      f"{iip3.F2 / 1e9:.3f} GHz (benches/iip3.py's deck); IIP3 {sweep['iip3_dbm']:.2f} dBm "
                       f"fitted on {', '.join(f'{x:g}' for x in sweep['fit_levels_dbm'])} dBm a "
                       "tone; extracted layout (transistor sweep, no model records).", run)
 

@@ -1,14 +1,19 @@
-"""BAGLIN two-tone bench: IIP3 at 2.440 and 2.450 GHz, calibrated code and canceller off."""
+"""BAGLIN two-tone bench: IIP3 at 2.440 and 2.445 GHz, calibrated code and canceller off."""
+import concurrent.futures
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 from baglin import bench, calrun, twotone, wrdata  # noqa: E402
 
-F1, F2 = 2.440e9, 2.450e9   # 10 MHz apart: the same IM3 as 5 MHz (ff_cold), half the window
-WINDOW = 100e-9          # one period of f2 - f1
+F1, F2 = 2.440e9, 2.445e9
+WINDOW = 200e-9          # one period of f2 - f1
 T_SETTLE = 30e-9
-T_STEP = 5e-12           # 10 ps moved IM3 by 3 dB at ff_cold; 5 ps agrees with 2.5 ps
+# Trapezoidal steps of 10 ps: gear's damping at 10 ps took 0.08 dB of gain and moved IIP3 by
+# 0.2 dB at tt (3 dB at ff_cold); trap at 10 ps is within 0.05 dB of trap and of gear at 5 ps,
+# and trap at 20 ps puts IM3 9 dB high
+T_STEP = 10e-12
+TONE_OPTIONS = ".options method=trap reltol=1e-4"
 LEVELS = (-30.0, -25.0)  # dBm a tone, from the 100 ohm differential source
 
 
@@ -26,18 +31,18 @@ rln rfout_n 0 50
 """
 
 
-def tone_deck(vdd, code, canceller, pin_dbm):
-    """Two tones into the IP in hold; canceller False ties vcb to vss."""
+def tone_deck(vdd, code, canceller, pin_dbm, dat="tone.dat"):
+    """Two tones into the IP in hold, the output written to dat; canceller False ties vcb to vss."""
     t_stop = T_SETTLE + WINDOW
     return f"""* BAGLIN two-tone, code {code}, canceller {'on' if canceller else 'off'}, {pin_dbm} dBm a tone
 {bench.prelude()}{bench.hold(vdd, code, canceller)}
 {two_tones(pin_dbm)}.save v(rfout_p) v(rfout_n)
-.options method=gear reltol=1e-4
+{TONE_OPTIONS}
 .control
 tran {T_STEP} {t_stop} 0 {T_STEP}
 linearize v(rfout_p) v(rfout_n)
 let vout = v(rfout_p)-v(rfout_n)
-wrdata tone.dat vout
+wrdata {dat} vout
 .endc
 .end
 """
@@ -56,15 +61,20 @@ def measure(folder, deck, dat, pin, name):
 
 
 def run(folder, vdd, code, canceller, pin, name):
-    return measure(folder, tone_deck(vdd, code, canceller, pin), "tone.dat", pin, name)
+    return measure(folder, tone_deck(vdd, code, canceller, pin, f"{name}.dat"), f"{name}.dat", pin,
+                   name)
 
 
 def main():
     folder = bench.environment()
     vdd = bench.corner_vdd()
     code, _ = calrun.calibrate(folder, vdd)
-    cal = [run(folder, vdd, code, True, pin, f"tone_cal_{k}") for k, pin in enumerate(LEVELS)]
-    off = run(folder, vdd, code, False, LEVELS[0], "tone_off")
+    # the three two-tones are independent decks: one ngspice process (one thread) each
+    cases = [(code, True, LEVELS[0], "tone_cal_0"), (code, True, LEVELS[1], "tone_cal_1"),
+             (code, False, LEVELS[0], "tone_off")]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        cal0, cal1, off = pool.map(lambda case: run(folder, vdd, *case), cases)
+    cal = [cal0, cal1]
     slope = twotone.iip3_from_levels(list(LEVELS), [r["pout_dbm"] for r in cal],
                                      [r["im3_dbm"] for r in cal])["im3_slope"]
     print(f"cal_code = {code}")

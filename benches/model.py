@@ -228,7 +228,7 @@ def tone_deck(card, op, vdd, pin_dbm, f1=iip3.F1, f2=iip3.F2):
     return f"""* BAGLIN model two-tone, {pin_dbm} dBm a tone
 {card}
 {bias_lines(op, vdd)}{iip3.two_tones(pin_dbm, f1, f2)}nlna rfin_p rfin_n rfout_p rfout_n vbn vcas vcb vdd 0 lnamodel
-.options method=gear reltol=1e-4
+{iip3.TONE_OPTIONS}
 .control
 pre_osdi {OSDI}
 tran {iip3.T_STEP} {t_stop} 0 {iip3.T_STEP}
