@@ -32,7 +32,7 @@ def main():
     t_hold = (3.3e-6, 3.55e-6)
     control = "\n".join([
         ".control",
-        f"tran 1n {t_stop} 0 1n",
+        f"tran 1n {t_stop} 0 {calrun.T_MAX}",
         f"meas tran t95 when v(vdd)={0.95 * vdd} rise=1",
         f"meas tran t_done when v(done)={0.5 * vdd} rise=1",
         *calrun.code_lines(vdd, t_hold[1]),

@@ -20,6 +20,7 @@ COSIM = bench.ROOT / "benches/cosim/baglin_cal.inc"
 T_RAMP = 0.5e-6          # supply ramp, 0 to vdd
 T_CLK = 50e-9            # 20 MHz, rising edges at k T_CLK
 T_CAL = 3.6e-6           # end of the calibration run; done rises near 2.8 us
+T_MAX = 2e-9             # largest step of the calibration run: 2 ns took 10 % fewer points than 1 ns
 F_TONE = 2.44e9
 TONE_WINDOW = 30 / 2.44e9  # 30 periods of 2.44 GHz
 JOIN, OPEN = 1e-3, 1e12
@@ -98,7 +99,8 @@ def deck(folder, vdd, tone_dbm=None, t_tone=None, title="BAGLIN whole circuit"):
               "rhkgp gpf xip.xlna.gp {hook}", "rhkgn gnf xip.xlna.gn {hook}",
               "* hooks: the comparator's inputs forced to vdd/2 +- vos/2 and its strobe pulsed",
               "rlkstb dstrobe_c dstrobe {link}",
-              f"vstbf stbf 0 pulse(0 {{vdd}} {T_STB} 0.1n 0.1n 10n 40n)",
+              "* one strobe pulse: a periodic one put breakpoints through the whole calibration",
+              f"vstbf stbf 0 pulse(0 {{vdd}} {T_STB} 0.1n 0.1n 10n 1)",
               "rhkstb stbf dstrobe {chook}",
               "vpf pf 0 {vdd/2+vos/2}", "vnf nf 0 {vdd/2-vos/2}",
               "rhkp pf xip.p {chook}", "rhkn nf xip.n {chook}",
@@ -127,7 +129,7 @@ def check_rails(found):
 
 def run1_lines(vdd):
     """The calibration run and what it reads: time, code, pins at the rails."""
-    return [f"tran 1n {T_CAL} 0 1n",
+    return [f"tran 1n {T_CAL} 0 {T_MAX}",
             f"meas tran t95 when v(vdd)={0.95 * vdd} rise=1",
             f"meas tran t_done when v(done)={0.5 * vdd} rise=1",
             *code_lines(vdd, T_CAL - 10e-9),
