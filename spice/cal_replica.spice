@@ -5,12 +5,35 @@
 * replica against core (0.5 LSB at 3 sigma at s = 1/2) and sense noise
 * (0.13 to 0.17 LSB at s = 1/2) miss their budgets at half scale; cost:
 * Cp + Cg3 (about 5.3 pF) a gate on vcr during pre, 10.6 pF a replica
-XM1a xa gp sa vss sg13_lv_nmos w=48u l=0.13u ng=12
-XM1b xb gn sb vss sg13_lv_nmos w=48u l=0.13u ng=12
+* M1 and M3 as 4 and 8 instances: the kit draws a length error (2 nm sigma) once an instance,
+* whatever its fingers, and 2 nm moves M3's current by 5 % (1.9 mV of gate at tt), so a single
+* instance gave each replica four times the core's mismatch, whose drawn fingers average it
+XM1a1 xa gp sa vss sg13_lv_nmos w=12u l=0.13u ng=3
+XM1a2 xa gp sa vss sg13_lv_nmos w=12u l=0.13u ng=3
+XM1a3 xa gp sa vss sg13_lv_nmos w=12u l=0.13u ng=3
+XM1a4 xa gp sa vss sg13_lv_nmos w=12u l=0.13u ng=3
+XM1b1 xb gn sb vss sg13_lv_nmos w=12u l=0.13u ng=3
+XM1b2 xb gn sb vss sg13_lv_nmos w=12u l=0.13u ng=3
+XM1b3 xb gn sb vss sg13_lv_nmos w=12u l=0.13u ng=3
+XM1b4 xb gn sb vss sg13_lv_nmos w=12u l=0.13u ng=3
 XM2a op vcas xa vss sg13_lv_nmos w=112u l=0.13u ng=28
 XM2b on vcas xb vss sg13_lv_nmos w=112u l=0.13u ng=28
-XM3a op g3a vss vss sg13_lv_nmos w=400u l=0.13u ng=80
-XM3b on g3b vss vss sg13_lv_nmos w=400u l=0.13u ng=80
+XM3a1 op g3a vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3a2 op g3a vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3a3 op g3a vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3a4 op g3a vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3a5 op g3a vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3a6 op g3a vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3a7 op g3a vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3a8 op g3a vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3b1 on g3b vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3b2 on g3b vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3b3 on g3b vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3b4 on g3b vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3b5 on g3b vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3b6 on g3b vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3b7 on g3b vss vss sg13_lv_nmos w=50u l=0.13u ng=10
+XM3b8 on g3b vss vss sg13_lv_nmos w=50u l=0.13u ng=10
 XCpa xb g3a cap_cmim w=52u l=52u
 XCpb xa g3b cap_cmim w=52u l=52u
 * source: the DC loss of the core's Ls coil, 1.15 ohm
