@@ -1,90 +1,52 @@
-"""Sense noise in LSB for calcode: benches/sense.sp at the caller's corner, without mismatch.
+"""Sense noise of one decision, in LSB, from a .noise spectrum of the sense.
 
-benches/sense.sp takes .noise of the sense path in its integrating state, weights it by the
-slot sequence's own transfer function, adds the sampled kT/C of the trim and integration
-capacitors, and divides by the signal of one LSB at the comparator from its own transient
-decisions; it prints noise_lsb and sig_mv_per_lsb.
-
-The sense deck is a circuit of its own, so under mismatch it would be another random draw than
-the calibration it is added to; its noise is therefore taken at the corner's nominal models
-(the header's mismatch sections replaced by the plain ones). Every sample at a corner then has
-the same estimate: the first to need it runs the deck, under a file lock, and the others read
-its figures from build/cache/sensenoise/, keyed by the text of the deck, the header, the
-netlist and the project's files the deck includes, so a changed deck, corner or cell is run
-afresh.
+The spectrum is the differential current noise density at the integrator's virtual ground,
+referred to a current from P to N ahead of the chopper, with the sense in its integrating
+state. The six slots of a decision integrate it with the chopper's signs (slotnoise.SLOTS),
+and one code moves the decision's charge by 9 dg3 d^3 T (dg3 replica A's g3 a code, d the
+full step, T a slot). .noise sees one stationary state, so the figure is an estimate.
 """
-import fcntl
-import hashlib
-import json
-import os
-import pathlib
-import re
+import numpy as np
 
-from . import bench
+from . import slotnoise
 
-DECK = bench.ROOT / "benches/sense.sp"
-CACHE = bench.ROOT / "build/cache/sensenoise"
-MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.M)
+F_TOP = 4e9              # the fine grid reaches 200 slot rates at 50 ns
+GRID = 2_000_001         # 2 kHz steps to F_TOP
 
 
-SEED = re.compile(r"^(\*.*|\.option\s+seed=\S+\s*)$\n?", re.M)
+def fine_density(freqs, density):
+    """The density on a fine linear grid, interpolated in log-log between the points given.
 
-
-def nominal_header(text):
-    """The corner's header with each mismatch model section replaced by the nominal one.
-
-    Its comments and the seed, which name the sample and no longer draw anything, are dropped,
-    so every sample at a corner has the same header.
+    Below the lowest frequency given the density is held at its first value; the grid stops
+    at F_TOP, which the spectrum must reach.
     """
-    nominal = SEED.sub("", MISMATCH.sub(r"\1", text))
-    if "mismatch" in nominal:
-        raise RuntimeError("the header keeps a mismatch section that is not a plain .lib line")
-    return nominal
+    freqs, density = np.asarray(freqs, float), np.asarray(density, float)
+    if freqs.ndim != 1 or freqs.shape != density.shape or freqs.size < 2:
+        raise ValueError(f"freqs and density must be equal 1-D arrays of 2 or more, "
+                         f"not {freqs.shape}, {density.shape}")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(density))):
+        raise ValueError("the spectrum holds a non-finite value")
+    if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+        raise ValueError("frequencies must be positive and strictly rising")
+    if np.any(density <= 0):
+        raise ValueError("the density must be positive")
+    if freqs[-1] < F_TOP:
+        raise ValueError(f"the spectrum stops at {freqs[-1]:.3g} Hz, below {F_TOP:.3g} Hz")
+    grid = np.linspace(0.0, F_TOP, GRID)
+    logf = np.log(np.maximum(grid, freqs[0]))
+    return grid, np.exp(np.interp(logf, np.log(freqs), np.log(density)))
 
 
-def deck_text(header):
-    """benches/sense.sp with the given header, the netlist and kit cells, and $ROOT filled in."""
-    lines = DECK.read_text().splitlines()
-    stdcells = [k for k, line in enumerate(lines) if bench.STDCELLS in line]
-    if len(stdcells) != 1:
-        raise RuntimeError(f"{DECK} should include the kit's standard cells once")
-    del lines[stdcells[0]]
-    title = lines.pop(0)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    body = "\n".join(lines).replace("$ROOT", str(bench.ROOT)).replace("$PDK_ROOT", pdk)
-    prelude = bench.prelude().replace(os.environ["SIGNOFF_HEADER"], str(header))
-    return f"* {title}\n{prelude}{body}\n"
+def charge_per_lsb(dg3, d, slot=slotnoise.T_SLOT):
+    """Charge that one code adds to a decision: 9 dg3 d^3 T (C), dg3 in A/V3 a code."""
+    for name, x in (("dg3", dg3), ("d", d), ("slot", slot)):
+        if not (np.isfinite(x) and x > 0):
+            raise ValueError(f"{name} must be a finite positive number, not {x!r}")
+    return 9 * dg3 * d ** 3 * slot
 
 
-def noise_lsb(folder, vdd):
-    """noise_lsb (one sigma, LSB) and mv_per_lsb of the sense at this corner, no mismatch."""
-    folder = pathlib.Path(folder)
-    header = folder / "sense_header.spice"
-    header_text = nominal_header(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
-    header.write_text(header_text)
-    deck = deck_text(header)
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    # the project's files that the deck includes (spice/cal_sense.spice) are part of the key
-    ours = [line.split(None, 1)[1].strip() for line in deck.splitlines()
-            if line.lower().startswith(".include ")]
-    ours = [path for path in ours if path.startswith(str(bench.ROOT)) and path != netlist]
-    key = hashlib.sha256("\n".join([
-        deck.replace(str(header), "HEADER").replace(netlist, "NETLIST"), header_text,
-        pathlib.Path(netlist).read_text(), str(vdd),
-        *[pathlib.Path(path).read_text() for path in ours]]).encode()).hexdigest()
-    CACHE.mkdir(parents=True, exist_ok=True)
-    record = CACHE / f"{key[:20]}.json"
-    with open(CACHE / f"{key[:20]}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if record.is_file():
-            found = json.loads(record.read_text())
-            print(f"sense noise at this corner, nominal, read from {record.name} "
-                  f"(run in {found['folder']})", flush=True)
-        else:
-            log = bench.ngspice(deck, folder, "sense_noise")
-            found = bench.figures(log, ["noise_lsb", "sig_mv_per_lsb"])
-            found["folder"] = str(folder)
-            record.write_text(json.dumps(found))
-    if not found["noise_lsb"] > 0 or found["sig_mv_per_lsb"] == 0:
-        raise RuntimeError(f"sense noise figures out of range: {found}")
-    return dict(noise_lsb=found["noise_lsb"], mv_per_lsb=abs(found["sig_mv_per_lsb"]))
+def decision_sigma_lsb(freqs, density, dg3, d, slot=slotnoise.T_SLOT):
+    """One sigma of a decision's noise in codes, and the charge sigma (C) it comes from."""
+    grid, fine = fine_density(freqs, density)
+    sigma_q = np.sqrt(slotnoise.slot_variance(grid, fine, slot))
+    return float(sigma_q / charge_per_lsb(dg3, d, slot)), float(sigma_q)

@@ -3,8 +3,9 @@ import numpy as np
 
 K_B = 1.380649e-23
 
-# chopper signs of the six slots of one decision (S1-S3 +, S4-S6 -)
+# chopper signs of the six slots of one decision (S1-S3 +, S4-S6 -), each a 20 MHz clock
 SLOTS = (1, 1, 1, -1, -1, -1)
+T_SLOT = 50e-9
 
 
 def window_gain(freqs, slot, weights=SLOTS):
