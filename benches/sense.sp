@@ -154,7 +154,14 @@ Btk tkn 0 V = temper
 Rtk tkn 0 1meg
 .save v(p) v(n) v(q) v(xdut.ra_p) v(xdut.ra_n) v(xdut.tgp) v(xlna.op) v(xlna.on)
 .save @n.xdut.xa.xm2a.nsg13_lv_nmos[ids] @n.xdut.xa.xm2b.nsg13_lv_nmos[ids]
-.save @n.xdut.xa.xm3a.nsg13_lv_nmos[ids] @n.xdut.xa.xm3b.nsg13_lv_nmos[ids]
+.save @n.xdut.xa.xm3a1.nsg13_lv_nmos[ids] @n.xdut.xa.xm3b1.nsg13_lv_nmos[ids]
+.save @n.xdut.xa.xm3a2.nsg13_lv_nmos[ids] @n.xdut.xa.xm3b2.nsg13_lv_nmos[ids]
+.save @n.xdut.xa.xm3a3.nsg13_lv_nmos[ids] @n.xdut.xa.xm3b3.nsg13_lv_nmos[ids]
+.save @n.xdut.xa.xm3a4.nsg13_lv_nmos[ids] @n.xdut.xa.xm3b4.nsg13_lv_nmos[ids]
+.save @n.xdut.xa.xm3a5.nsg13_lv_nmos[ids] @n.xdut.xa.xm3b5.nsg13_lv_nmos[ids]
+.save @n.xdut.xa.xm3a6.nsg13_lv_nmos[ids] @n.xdut.xa.xm3b6.nsg13_lv_nmos[ids]
+.save @n.xdut.xa.xm3a7.nsg13_lv_nmos[ids] @n.xdut.xa.xm3b7.nsg13_lv_nmos[ids]
+.save @n.xdut.xa.xm3a8.nsg13_lv_nmos[ids] @n.xdut.xa.xm3b8.nsg13_lv_nmos[ids]
 .save i(vcf) i(vcp) v(tkn)
 
 .control
@@ -229,7 +236,10 @@ while const.kk < 11
   alterparam vg3 = $&lv
   reset
   tran 0.1n 180n 0 0.5n
-  let irep = @n.xdut.xa.xm2a.nsg13_lv_nmos[ids] + @n.xdut.xa.xm3a.nsg13_lv_nmos[ids] - @n.xdut.xa.xm2b.nsg13_lv_nmos[ids] - @n.xdut.xa.xm3b.nsg13_lv_nmos[ids]
+  * replica A's M3 is eight instances a side (spice/cal_replica.spice)
+  let irep = @n.xdut.xa.xm2a.nsg13_lv_nmos[ids] - @n.xdut.xa.xm2b.nsg13_lv_nmos[ids]
+  let irep = irep + @n.xdut.xa.xm3a1.nsg13_lv_nmos[ids] + @n.xdut.xa.xm3a2.nsg13_lv_nmos[ids] + @n.xdut.xa.xm3a3.nsg13_lv_nmos[ids] + @n.xdut.xa.xm3a4.nsg13_lv_nmos[ids] + @n.xdut.xa.xm3a5.nsg13_lv_nmos[ids] + @n.xdut.xa.xm3a6.nsg13_lv_nmos[ids] + @n.xdut.xa.xm3a7.nsg13_lv_nmos[ids] + @n.xdut.xa.xm3a8.nsg13_lv_nmos[ids]
+  let irep = irep - @n.xdut.xa.xm3b1.nsg13_lv_nmos[ids] - @n.xdut.xa.xm3b2.nsg13_lv_nmos[ids] - @n.xdut.xa.xm3b3.nsg13_lv_nmos[ids] - @n.xdut.xa.xm3b4.nsg13_lv_nmos[ids] - @n.xdut.xa.xm3b5.nsg13_lv_nmos[ids] - @n.xdut.xa.xm3b6.nsg13_lv_nmos[ids] - @n.xdut.xa.xm3b7.nsg13_lv_nmos[ids] - @n.xdut.xa.xm3b8.nsg13_lv_nmos[ids]
   let mr = vector(9)
   let n = 1
   while n < 9
