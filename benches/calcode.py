@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
-from baglin import bench, calrun, g3fit  # noqa: E402
+from baglin import bench, calrun, g3fit, sensenoise  # noqa: E402
 
 
 def main():
@@ -38,6 +38,10 @@ def main():
     distance = abs(cal_code - zero)
     dg3 = (g3[list(core["codes"]).index(hi)] - g3[list(core["codes"]).index(lo)])
 
+    noise_lsb, sigma_q = sensenoise.decision_sigma_lsb(core["noise_freqs"], core["noise_density"],
+                                                       dg3, core["d"])
+    error = distance + 3 * noise_lsb
+
     print(f"cal_code = {cal_code}")
     print(f"cal_time_us = {cal_time:.4f}")
     print(f"zero_code = {zero:.4f}")
@@ -45,10 +49,14 @@ def main():
     print(f"distance_lsb = {distance:.4f}")
     print(f"dg3_ma_per_code = {dg3 * 1e3:.4f}")
     print(f"g3_before = {core['start'] * 1e3:.4f}")
-    print(f"g3_after = {g3[list(core['codes']).index(cal_code)] * 1e3:.4f}"
-          if cal_code in core["codes"] else "g3 at the calibrated code: not measured")
+    print(f"g3_after = {g3[list(core['codes']).index(cal_code)] * 1e3:.4f}")
     print(f"comp_offset_mv = {core['comp_offset_mv']:.4f}")
     print(f"monotonic_misses = {len(g3fit.monotonic(codes, g3))}")
+    print(f"d_mv = {core['d'] * 1e3:.3f}")
+    print(f"d_a_mv = {core['d_a'] * 1e3:.3f}")
+    print(f"noise_sigma_fc = {sigma_q * 1e15:.4f}")
+    print(f"noise_lsb = {noise_lsb:.4f}")
+    print(f"code_error_lsb = {error:.4f}")
 
 
 if __name__ == "__main__":

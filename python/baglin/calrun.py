@@ -12,7 +12,7 @@ import shutil
 
 import numpy as np
 
-from . import bench, coreg3, twotone
+from . import bench, coreg3, twotone, wrdata
 
 LIBRARY = bench.ROOT / "build/rtl/baglin_cal_cosim.so"
 COSIM = bench.ROOT / "benches/cosim/baglin_cal.inc"
@@ -28,25 +28,54 @@ START_CODE = 16          # the untrimmed code the search starts from
 MAX_G3_RUNS = 12         # a walk from one end to the other and its bisection take 10
 T_STB = 5e-9             # offset runs: the strobe rises here, cmp is read 9 ns later
 OFFSET_SPAN, OFFSET_STEPS = 8e-3, 8   # bisection over +-8 mV: 0.06 mV at the end
+BIT_CLOCKS = 8
+# DC paths of the noise run: 1 gohm from vcr to each held canceller gate and across each of the
+# integrator's inputs; 1 mohm for the trim's gate, where leakage through 1 gohm moved it 0.1 V
+NOISE_KEEP, NOISE_HOLD = 1e9, 1e6
 BASE_QUARTER, QUARTERS_A_CODE = 4, 4   # canc_dac: code k's vcb is tap q(4k+4)
+
+
+PINS = ["code4", "code3", "code2", "code1", "code0", "pre", "step", "half", "phase", "chop",
+        "strobe", "pd", "done"]
+HIGH_IN_HOLD = ("pre", "pd")
 
 
 def cosim(folder):
     """The controller's include, loading the library copied into the run folder.
 
-    pre, strobe and pd leave the controller on nodes of their own (dpre_c, dstrobe_c,
-    dpd_c), so that the bench's hooks can hold them after the calibration run.
+    Every output leaves the controller on a node of its own (dpre_c and so on), so that the
+    bench's hooks can hold the IP's pins after the calibration run.
     """
     if not LIBRARY.is_file():
         raise RuntimeError(f"{LIBRARY} is missing: run 'make rtl' first")
     shutil.copy(LIBRARY, pathlib.Path(folder) / LIBRARY.name)
     text = COSIM.read_text()
-    outs = "+ [dcode4 dcode3 dcode2 dcode1 dcode0 dpre dstep dhalf dphase dchop dstrobe dpd ddone]"
-    ours = outs.replace(" dpre ", " dpre_c ").replace(" dpd ", " dpd_c ").replace(
-        " dstrobe ", " dstrobe_c ")
+    outs = "+ [" + " ".join(f"d{pin}" for pin in PINS) + "]"
     if text.count(outs) != 1:
         raise RuntimeError(f"{COSIM} no longer holds '{outs}' once")
-    return text.replace(outs, ours)
+    return text.replace(outs, "+ [" + " ".join(f"d{pin}_c" for pin in PINS) + "]")
+
+
+def pin_hooks():
+    """Links from the controller to the IP's pins, and hooks that hold the pins after it.
+
+    link joins the controller (the calibration run). hold ties every pin to its level in hold
+    (pre and pd through holdhi to vdd, the others to vss); nhook pulls pre and pd low instead
+    (the sense's noise run); the strobe's hold goes through a source that pulses it once when
+    spulse = 1 (the comparator's offset runs).
+    """
+    lines = ["* hooks: each controller pin from the controller (link) or held (hold)"]
+    for pin in PINS:
+        lines.append(f"rlk{pin} d{pin}_c d{pin} {{link}}")
+        if pin in HIGH_IN_HOLD:
+            lines += [f"rhd{pin} vdd d{pin} {{holdhi}}", f"rnk{pin} d{pin} 0 {{nhook}}"]
+        elif pin == "strobe":
+            lines += ["* one strobe pulse: a periodic one put breakpoints through the calibration",
+                      f"vstbf stbf 0 pulse(0 {{vdd*spulse}} {T_STB} 0.1n 0.1n 10n 1)",
+                      "rhdstrobe stbf dstrobe {hold}"]
+        else:
+            lines.append(f"rhd{pin} d{pin} 0 {{hold}}")
+    return lines
 
 
 def deck(folder, vdd, tone_dbm=None, t_tone=None, title="BAGLIN whole circuit"):
@@ -58,15 +87,18 @@ def deck(folder, vdd, tone_dbm=None, t_tone=None, title="BAGLIN whole circuit"):
     """
     t95 = 0.95 * T_RAMP
     lines = [f"* {title}", bench.prelude(["lna", "cal_sense", "baglin_analog"]),
-             f".param vdd={vdd} ramp=1 link={JOIN} hook={OPEN} vcbf=0.3 gs=0 chook={OPEN} vos=0",
+             f".param vdd={vdd} ramp=1 link={JOIN} hold={OPEN} holdhi={OPEN} spulse=0",
+             f".param hook={OPEN} vcbf=0.3 gs=0 chook={OPEN} vos=0",
+             f".param nhook={OPEN} rvcr={OPEN} vcrf=0.3 rtg={OPEN} vtg=0.5 rkeep={OPEN} sz=0",
              "* supply ramp (ramp = 1) or the supply at once (ramp = 0)",
              f"vdd vdd 0 pwl(0 {{(1-ramp)*vdd}} {T_RAMP} {{vdd}})",
              "* rst_n: a 2 ns edge through 1 kohm into 50 fF of wire and input",
              f"vrst rsts 0 pwl(0 0 {t95} 0 {t95 + 2e-9} {{vdd*ramp}})",
              "rrst rsts rst_n 1k",
              "crst rst_n 0 50f",
-             "* 20 MHz clock, 1 ns edges, 50 ohm source",
-             f"vclk clks 0 pulse(0 {{vdd}} 0 1n 1n {T_CLK / 2 - 1e-9} {T_CLK})",
+             "* 20 MHz clock, 1 ns edges, 50 ohm source; stopped in the later runs (ramp = 0),",
+             "* where the controller's waking in reset moved vcr and kicked vcas in the g3 runs",
+             f"vclk clks 0 pulse(0 {{vdd*ramp}} 0 1n 1n {T_CLK / 2 - 1e-9} {T_CLK})",
              "rclk clks clk 50",
              "cclk clk 0 50f",
              "* reference current into iref, rising with the supply, 10 Mohm source",
@@ -88,24 +120,35 @@ def deck(folder, vdd, tone_dbm=None, t_tone=None, title="BAGLIN whole circuit"):
               "cdone done 0 20f",
               *[f"ccode{k} code{k} 0 20f" for k in range(5)],
               cosim(folder),
-              "* hooks: pd and pre from the controller (link), or held high (hook)",
-              "rlkpd dpd_c dpd {link}", "rhkpd vdd dpd {hook}",
-              "rlkpre dpre_c dpre {link}", "rhkpre vdd dpre {hook}",
+              *pin_hooks(),
               "* hooks: the core's vcb forced to vcbf; its gates forced to vbn +- steps",
               "vvcbf vcbf 0 {vcbf}", "rhkvcb vcbf xip.vcb {hook}",
               f"vst st 0 pwl({coreg3.pwl()[0]})",
               f"egpf gpf 0 vol='v(xip.vbn)+{{gs}}*v(st)*{coreg3.UNIT / 2}'",
               f"egnf gnf 0 vol='v(xip.vbn)-{{gs}}*v(st)*{coreg3.UNIT / 2}'",
               "rhkgp gpf xip.xlna.gp {hook}", "rhkgn gnf xip.xlna.gn {hook}",
-              "* hooks: the comparator's inputs forced to vdd/2 +- vos/2 and its strobe pulsed",
-              "rlkstb dstrobe_c dstrobe {link}",
-              "* one strobe pulse: a periodic one put breakpoints through the whole calibration",
-              f"vstbf stbf 0 pulse(0 {{vdd}} {T_STB} 0.1n 0.1n 10n 1)",
-              "rhkstb stbf dstrobe {chook}",
+              "* hooks: the comparator's inputs forced to vdd/2 +- vos/2",
               "vpf pf 0 {vdd/2+vos/2}", "vnf nf 0 {vdd/2-vos/2}",
               "rhkp pf xip.p {chook}", "rhkn nf xip.n {chook}",
+              *SENSE_HOOKS,
               ".options method=gear reltol=1e-4"]
     return "\n".join(lines) + "\n"
+
+
+SENSE = "xip.xsense"
+HELD_GATES = [f"{SENSE}.{unit}.{gate}" for unit in ("xa", "xb1", "xb2") for gate in ("g3a", "g3b")]
+SENSE_HOOKS = [
+    "* hooks for the sense's noise run: vcr forced to vcrf, DC paths",
+    "* for the nodes that integrate or hold (the trim's gate from vtg, the canceller gates from",
+    "* vcr, the integrator's inputs), a servo that holds p - n at DC only (its corner near",
+    "* 0.2 uHz), and the test current from P to N that the noise is referred to",
+    "vvcrf vcrf 0 {vcrf}", "rhkvcr vcrf xip.vcr {rvcr}",
+    "vvtg vtgh 0 {vtg}", f"rhktg vtgh {SENSE}.tgp {{rtg}}",
+    f"rhkga {SENSE}.ga {SENSE}.ra_p {{rkeep}}", f"rhkgb {SENSE}.gb {SENSE}.ra_n {{rkeep}}",
+    *[f"rhkg3{k} xip.vcr {gate} {{rkeep}}" for k, gate in enumerate(HELD_GATES)],
+    "esv1 sv1 0 xip.p xip.n {sz}", "rsv sv1 sv2 1meg", "csv sv2 0 1",
+    f"gsv {SENSE}.ra_n {SENSE}.ra_p sv2 0 1",
+    f"itest {SENSE}.ra_p {SENSE}.ra_n dc 0 ac 1"]
 
 
 def code_lines(vdd, t_at):
@@ -156,8 +199,9 @@ def tap(code):
     return f"xip.xdac.q{BASE_QUARTER + QUARTERS_A_CODE * code}"
 
 
-HOLD_AND_FORCE = ["alterparam ramp = 0", f"alterparam link = {OPEN}", f"alterparam hook = {JOIN}",
-                  "alterparam gs = 1", "option reltol=1e-5 abstol=1e-13"]
+HOLD_AND_FORCE = ["alterparam ramp = 0", f"alterparam link = {OPEN}", f"alterparam hold = {JOIN}",
+                  f"alterparam holdhi = {JOIN}", f"alterparam hook = {JOIN}", "alterparam gs = 1",
+                  "option reltol=1e-5 abstol=1e-13"]
 
 
 def g3_run(code, prefix="g3core"):
@@ -297,10 +341,45 @@ def g3_search_lines(max_runs=MAX_G3_RUNS):
     return lines
 
 
+def held_lines(vdd):
+    """meas lines of the calibration run for the noise run: the step (2d of A, d of B at full
+    step, over the last bit's slots), the trim's gate in bit 0's slots, vcr in hold."""
+    return [f"let t_bit0 = t_done - {BIT_CLOCKS * T_CLK:.4g}",
+            f"let t_s6 = t_done - {1.2 * T_CLK:.4g}",
+            "let step_av = v(xip.ap) - v(xip.an)", "let step_bv = v(xip.bp) - v(xip.bn)",
+            "meas tran step_a max step_av from=$&t_bit0 to=$&t_done",
+            "meas tran step_b max step_bv from=$&t_bit0 to=$&t_done",
+            f"meas tran tg_held find v({SENSE}.tgp) at=$&t_s6",
+            f"meas tran vcr_hold find v(xip.vcr) at={T_CAL - 10e-9}",
+            "let d_a_mv = step_a*1e3/2", "let d_b_mv = step_b*1e3",
+            'echo "d_a_mv = $&d_a_mv"', 'echo "d_b_mv = $&d_b_mv"',
+            'echo "trim_gate_held = $&tg_held"', 'echo "vcr_hold = $&vcr_hold"']
+
+
+def noise_lines():
+    """Control lines for .noise of the sense in its integrating state on the same instances:
+    the controller's links open, pd and pre low, steps and strobe low, vcr at the calibrated
+    code's level, the trim's gate at its held level; the input-referred density written to
+    sense_noise.dat."""
+    return ["alterparam gs = 0", f"alterparam hook = {OPEN}", f"alterparam holdhi = {OPEN}",
+            f"alterparam nhook = {JOIN}",
+            f"alterparam rvcr = {JOIN}", "alterparam vcrf = $&vcr_hold",
+            f"alterparam rtg = {NOISE_HOLD}", "alterparam vtg = $&tg_held",
+            f"alterparam rkeep = {NOISE_KEEP}", "alterparam sz = 1", "reset", "save all",
+            "noise v(xip.p,xip.n) itest dec 20 1k 4g",
+            "setplot previous",
+            "wrdata sense_noise.dat inoise_spectrum",
+            "let npoints = length(inoise_spectrum)", 'echo "noise_points = $&npoints"',
+            f"alterparam nhook = {OPEN}", f"alterparam rvcr = {OPEN}", f"alterparam rtg = {OPEN}",
+            f"alterparam rkeep = {OPEN}", "alterparam sz = 0", f"alterparam hook = {JOIN}",
+            f"alterparam holdhi = {JOIN}"]
+
+
 def offset_lines(vdd):
     """Control lines for the comparator's offset on the same instances: p - n where cmp flips,
     by bisection with its inputs forced and its strobe pulsed."""
-    lines = ["alterparam gs = 0", f"alterparam chook = {JOIN}", "option reltol=1e-4"]
+    lines = ["alterparam gs = 0", f"alterparam chook = {JOIN}", "alterparam spulse = 1",
+             "option reltol=1e-4"]
     for _ in range(OFFSET_STEPS):
         lines += ["let om = (olo + ohi)/2", "alterparam vos = $&om", "reset",
                   f"tran 0.1n {T_STB + 10e-9:.4g} 0 0.1n",
@@ -328,12 +407,14 @@ def calibrate_and_zero(folder, vdd, name="calg3", extra=()):
              "let gnow_ma = 0", "let cc = 0", "let lo = 0", "let hi = 0", "let next = 0",
              "let nruns = 0", "let nozero = 0", "let unbracketed = 0", "let searching = 0",
              "let gstep = 0",
-             "let om = 0", "let cmpv = 0", "let nhigh = 0",
+             "let om = 0", "let cmpv = 0", "let nhigh = 0", "let tg_held = 0", "let vcr_hold = 0",
+             "let step_a = 0", "let step_b = 0", "let t_bit0 = 0", "let t_s6 = 0",
+             "let d_a_mv = 0", "let d_b_mv = 0",
              f"let olo = {-OFFSET_SPAN}", f"let ohi = {OFFSET_SPAN}",
              *run1_lines(vdd)]
     lines += [f"meas tran tap{c} find v({tap(c)}) at={T_CAL - 10e-9}" for c in range(32)]
     lines += [f"let taps[{c}] = tap{c}" for c in range(32)]
-    lines += ['echo "taps read = 32"', *HOLD_AND_FORCE, *g3_search_lines()]
+    lines += ['echo "taps read = 32"', *held_lines(vdd), *HOLD_AND_FORCE, *g3_search_lines()]
     # the untrimmed code, unless the search measured it
     lines += [f"if measured[{START_CODE}] eq 0",
               f"  let vf = taps[{START_CODE}]",
@@ -342,13 +423,13 @@ def calibrate_and_zero(folder, vdd, name="calg3", extra=()):
               "  let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
               f"  wrdata g3start_{START_CODE}.dat v(st) idiff",
               "end"]
-    lines += list(extra)
+    lines += noise_lines() + list(extra)
     lines += offset_lines(vdd) + [".endc", ".end"]
     log = bench.ngspice(deck(folder, vdd, title="BAGLIN calibration and the core's g3 zero")
                         + "\n".join(lines) + "\n", folder, name)
     found = bench.figures(log, ["cal_code", "cal_time_us", "pins_off_rail", "g3_runs", "zero_lo",
                                 "zero_hi", "no_zero", "unbracketed", "comp_offset_mv",
-                                "offset_high"])
+                                "offset_high", "d_a_mv", "d_b_mv", "noise_points"])
     check_rails(found)
     if found["offset_high"] in (0, OFFSET_STEPS):
         raise RuntimeError(f"comparator offset beyond +-{OFFSET_SPAN * 1e3:g} mV: "
@@ -374,4 +455,8 @@ def calibrate_and_zero(folder, vdd, name="calg3", extra=()):
     core["no_zero"] = bool(found["no_zero"])
     core["unbracketed"] = bool(found["unbracketed"])
     core["bracket"] = (int(found["zero_lo"]), int(found["zero_hi"]))
+    core["d"] = found["d_b_mv"] * 1e-3
+    core["d_a"] = found["d_a_mv"] * 1e-3
+    noise = wrdata.read(pathlib.Path(folder) / "sense_noise.dat", ["inoise"])
+    core["noise_freqs"], core["noise_density"] = noise["scale"], noise["inoise"]
     return code, found["cal_time_us"], core, log

@@ -10,8 +10,8 @@ import numpy as np
 
 from . import slotnoise
 
-F_TOP = 4e9              # the fine grid reaches 200 slot rates at 50 ns
-GRID = 2_000_001         # 2 kHz steps to F_TOP
+F_TOP = 3.5e9            # the fine grid reaches 175 slot rates at 50 ns
+GRID = 1_750_001         # 2 kHz steps to F_TOP
 
 
 def fine_density(freqs, density):
