@@ -71,10 +71,10 @@ let vdrf = vddc - 0.25
 * the kit's M1 in replica A at rest (step low, pre high): Vov = Vgs - Vth
 op
 let vbn0 = v(vbn)
-let m1v = (@n.xa.xm1a.nsg13_lv_nmos[vgs] - @n.xa.xm1a.nsg13_lv_nmos[vth])*1000
-let m1_gm_id = @n.xa.xm1a.nsg13_lv_nmos[gm]/@n.xa.xm1a.nsg13_lv_nmos[ids]
+let m1v = (@n.xa.xm1a1.nsg13_lv_nmos[vgs] - @n.xa.xm1a1.nsg13_lv_nmos[vth])*1000
+let m1_gm_id = @n.xa.xm1a1.nsg13_lv_nmos[gm]/@n.xa.xm1a1.nsg13_lv_nmos[ids]
 print vbn0 m1_gm_id
-print @n.xa.xm1a.nsg13_lv_nmos[cgg] @n.xa.xm1a.nsg13_lv_nmos[cgs] @n.xa.xm1a.nsg13_lv_nmos[cgd]
+print @n.xa.xm1a1.nsg13_lv_nmos[cgg] @n.xa.xm1a1.nsg13_lv_nmos[cgs] @n.xa.xm1a1.nsg13_lv_nmos[cgd]
 
 let tstop = t0c + 9*tclkc
 tran 20p $&tstop
