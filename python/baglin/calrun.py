@@ -343,7 +343,8 @@ def g3_search_lines(max_runs=MAX_G3_RUNS):
 
 def held_lines(vdd):
     """meas lines of the calibration run for the noise run: the step (2d of A, d of B at full
-    step, over the last bit's slots), the trim's gate in bit 0's slots, vcr in hold."""
+    step, over the last bit's slots), the trim's gate in bit 0's slots, vcr in hold; and p - n
+    at each strobe's rise (the decisions, bit 4 first)."""
     return [f"let t_bit0 = t_done - {BIT_CLOCKS * T_CLK:.4g}",
             f"let t_s6 = t_done - {1.2 * T_CLK:.4g}",
             "let step_av = v(xip.ap) - v(xip.an)", "let step_bv = v(xip.bp) - v(xip.bn)",
@@ -352,6 +353,11 @@ def held_lines(vdd):
             f"meas tran tg_held find v({SENSE}.tgp) at=$&t_s6",
             f"meas tran vcr_hold find v(xip.vcr) at={T_CAL - 10e-9}",
             "let d_a_mv = step_a*1e3/2", "let d_b_mv = step_b*1e3",
+            "let vpn = v(xip.p) - v(xip.n)",
+            *[line for k in range(1, 6) for line in (
+                f"meas tran tstb{k} when v(xip.strobe)={0.5 * vdd} rise={k}",
+                f"meas tran pn{k} find vpn at=$&tstb{k}",
+                f"let pn{k}_mv = pn{k}*1e3", f'echo "decision{k}_mv = $&pn{k}_mv"')],
             'echo "d_a_mv = $&d_a_mv"', 'echo "d_b_mv = $&d_b_mv"',
             'echo "trim_gate_held = $&tg_held"', 'echo "vcr_hold = $&vcr_hold"']
 
