@@ -9,22 +9,27 @@ canc_dac codes and settling
 Vdut vdd_dut 0 {vdd}
 Vaux vdd_aux 0 {vdd}
 Vload vdd_load 0 {vdd}
-* bias from bias_gen on the load supply; istr sourced into the DAC
+* bias from bias_gen on the load supply; istr sourced into the DAC through a
+* 0 V sensor, so the DAC's current is its supply's plus istr
 iref vdd_load iref 20u
 Vpdb pdin 0 0
-Xbias iref pd vbn vcas istr ical vdd_load 0 bias_gen
+Xbias iref pd vbn vcas istrb ical vdd_load 0 bias_gen
+Vistr istrb istr 0
 * code bits from kit cells, true and complement; transient codes
-* 16, 24 (100 ns), 16 (400 ns), 23 (700 ns), 31 (1000 ns), 23 (1300 ns)
-* DC sources Vd<j> set the codes of the operating points
-Vd4 b4 0 {vdd}
-Vb3 b3 b3x pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 1000n 0 1000.1n {vdd} 1300n {vdd} 1300.1n 0)
-Vd3 b3x 0 0
-Vb2 b2 b2x pwl(0 0 700n 0 700.1n {vdd})
-Vd2 b2x 0 0
-Vb1 b1 b1x pwl(0 0 700n 0 700.1n {vdd})
-Vd1 b1x 0 0
-Vb0 b0 b0x pwl(0 0 700n 0 700.1n {vdd})
-Vd0 b0x 0 0
+* 16, 24 (100 ns), 16 (400 ns), 15 (700 ns), 16 (1000 ns): two 8-code
+* steps and two 1-code steps on which every bit changes
+* DC sources Vd<j> set the codes of the operating points (the PWLs are 0
+* there) and code 16 under the transient's PWLs
+Vd4 b4 b4x 0
+Vb4 b4x 0 pwl(0 0 700n 0 700.1n {-vdd} 1000n {-vdd} 1000.1n 0)
+Vd3 b3 b3x 0
+Vb3 b3x 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
+Vd2 b2 b2x 0
+Vb2 b2x 0 pwl(0 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
+Vd1 b1 b1x 0
+Vb1 b1x 0 pwl(0 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
+Vd0 b0 b0x 0
+Vb0 b0x 0 pwl(0 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
 Xt4 c4 b4 vdd_aux 0 sg13g2_buf_1
 Xt3 c3 b3 vdd_aux 0 sg13g2_buf_1
 Xt2 c2 b2 vdd_aux 0 sg13g2_buf_1
@@ -36,37 +41,31 @@ Xf2 c2b b2 vdd_aux 0 sg13g2_inv_1
 Xf1 c1b b1 vdd_aux 0 sg13g2_inv_1
 Xf0 c0b b0 vdd_aux 0 sg13g2_inv_1
 Xdac c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b istr vcb vcr vdd_dut 0 canc_dac
-* loads: vcr on both replicas' canceller gates behind their pre switches,
-* vcb on lna_core's Rb; pre high and pd low as during the calibration
+* loads: vcr on the three replica units' canceller gates (A one unit, B two)
+* behind their pre switches, vcb on lna_core's Rb; pre high and pd low as
+* during the calibration
 Vpre prein 0 {vdd}
 Xpre pre prein vdd_aux 0 sg13g2_buf_1
 Xpd pd pdin vdd_aux 0 sg13g2_buf_1
 XrepA vbn vbn vdd_load vdd_load vcas vcr pre pd 0 cal_replica
-XrepB vbn vbn vdd_load vdd_load vcas vcr pre pd 0 cal_replica
+XrepB1 vbn vbn vdd_load vdd_load vcas vcr pre pd 0 cal_replica
+XrepB2 vbn vbn vdd_load vdd_load vcas vcr pre pd 0 cal_replica
 Xcore vbn vbn 0 0 vdd_load vdd_load vcas vcb 0 lna_core
 * test currents out of both outputs
 Itb vcb 0 {itest}
 Itr vcr 0 {itest}
-* plain M3-type device at fixed current: 0.30 V at tt
-Im3 0 gm3 28.9u
-Xm3 gm3 gm3 0 0 sg13_lv_nmos w=400u l=0.13u ng=80
 
 .control
 * kept in the const plot, across the runs' plots
 let vcbk = vector(32)
 let vcrk = vector(32)
-let rsw = vector(32)
 let k = 0
 let bit = 0
 let bv = 0
-let idx = 0
-let vm3 = 0
-let idac = 0
 let lsb = 0
 let steps = vector(31)
 let dnl = 0
 let offs = 0
-let rmax = 0
 let v0 = 0
 let v31 = 0
 let rb = 0
@@ -79,8 +78,10 @@ let rrmax = 0
 let failed = 0
 let vf = 0
 let ts = 0
-* pass 1: every code's output voltages
-* pass 2: 1 uA out of each output, switch path resistance from its tap
+let idac = 0
+let ihold = 0
+* pass 1: every code's output voltages and the current at code 16
+* pass 2: 1 uA out of each output, switch path resistance from its level
 foreach pass 1 2
   if $pass = 2
     alterparam itest = 1u
@@ -99,11 +100,17 @@ foreach pass 1 2
     if $pass = 1
       let vcbk[k] = v(vcb)
       let vcrk[k] = v(vcr)
-      let vm3 = v(gm3)
-      let idac = -i(Vdut)*1e6
+      if k = 16
+        let idac = -i(Vdut)*1e6
+        let ihold = idac + i(Vistr)*1e6
+      end
     else
       let rb = (vcbk[k] - v(vcb))/1u
       let rr = (vcrk[k] - v(vcr))/1u
+      if k = 0
+        let rbmax = rb
+        let rrmax = rr
+      end
       if rb > rbmax
         let rbmax = rb
       end
@@ -121,18 +128,22 @@ while k < 31
   let k = k + 1
 end
 let dnl = vecmax(abs(steps))
-let offs = mean(vcbk - vcrk)
-* settling: last time replica A's canceller gate is off its final value by
-* more than a quarter LSB
+let offs = mean(vcbk - vcrk)/lsb
+* settling: the last time replica B2's canceller gate is off its final value
+* by more than a quarter LSB, after each code change
 let qlsb = lsb/4
 alterparam itest = 0
 reset
-tran 0.1n 1600n
-foreach t0 100n 400n 700n 1000n 1300n
+foreach src vd0 vd1 vd2 vd3
+  alter $src dc=0
+end
+alter vd4 dc=$&vddc
+tran 0.1n 1300n
+foreach t0 100n 400n 700n 1000n
   let tf = $t0 + 295n
   let vf = -1
-  meas tran vf find v(xrepa.g3a) at=$&tf
-  let verr = abs(v(xrepa.g3a) - vf)
+  meas tran vf find v(xrepb2.g3a) at=$&tf
+  let verr = abs(v(xrepb2.g3a) - vf)
   let ts = -1
   meas tran ts when verr=$&qlsb cross=last from=$t0 to=$&tf
   if vf < 0 | ts < 0
@@ -146,22 +157,28 @@ foreach t0 100n 400n 700n 1000n 1300n
   end
 end
 let lsb = lsb*1e3
-let offs = offs*1e3
 let rbmax = rbmax/1e3
 let rrmax = rrmax/1e3
 let settle = settle*1e9
 let v0 = vcbk[0]
 let v31 = vcbk[31]
+let k = 0
+while k < 32
+  let vb = vcbk[k]
+  let vr = vcrk[k]
+  echo "code $&k: vcb $&vb vcr $&vr"
+  let k = k + 1
+end
 echo "lsb_mv = $&lsb"
 echo "dnl_max_lsb = $&dnl"
 echo "vcb_code0 = $&v0"
 echo "vcb_code31 = $&v31"
-echo "vcr_offset_mv = $&offs"
+echo "vcr_offset_lsb = $&offs"
 echo "vcb_r_out_max_kohm = $&rbmax"
 echo "vcr_r_out_max_kohm = $&rrmax"
 echo "replica_gate_settle_ns = $&settle"
-echo "m3_vgs_fixed_i = $&vm3"
-echo "i_total_ua = $&idac"
+echo "i_dac_ua = $&idac"
+echo "i_hold_ua = $&ihold"
 echo "failed_measures = $&failed"
 .endc
 .end

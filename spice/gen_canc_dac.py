@@ -1,19 +1,28 @@
 #!/usr/bin/env python3
 """canc_dac generator: writes spice/canc_dac.spice beside this script.
 
-The string is 4 rsil quarter-segments an LSB, fed GAIN x istr from the top.
-Its bottom hangs on an NMOS of M3's type and length whose gate is tapped
-LEVEL_SHIFT quarter-segments up the string: the gate sits at the device's
-Vgs, which tracks M3's threshold, and code 0 sits LEVEL_SHIFT quarter-segments
-below it. Below the gate tap every tap sees 1/gm of the device, not the
-string, so vcr settles faster than on a plain diode.
+The string is 4 rsil quarter-segments an LSB, fed from the top by a copy of
+a PTAT current and held at its bottom by a shunt device. The shunt is driven
+by a two-stage loop that holds the top of the string where an M3-type device
+(sg13_lv_nmos, L = 0.13 um) carrying istr sees its gate, a fixed number of
+LSBs below the top:
+
+  LSB      = G * n.UT.ln K * R_lsb / R_x              (PTAT; a ratio of rsil)
+  V(top)   = Vgs_d(istr / W_d) + M_SHIFT * LSB       (tracks M3's threshold)
+  V(code k) = V(top) - (TOP - k) * LSB
+
+The core's g3 zero (M3 at the current where its g3 cancels M1's) goes as M3's
+Vgs at a density that follows (n.UT)^3 |g3 of M1|; the device Md at a fixed
+density and a PTAT LSB keep it within a few codes of code 20 at every corner.
+Because the top is held and the string is fed by a current source, every tap
+follows the top: a tap's source resistance is the loop's, not the string's.
 
 For code k the core tap vcb is q(4k + BASE) and the replica tap vcr is
 q(4k + BASE + VCR_OFFSET). Each output has a two-level NMOS selection: a tap
 switch by a 1-of-4 decode of c1 c0 into a group, and a group switch by a
 1-of-8 decode of c4 c3 c2, so two switches are in any path.
 
-    python3 spice/gen_canc_dac.py [--vcr-offset N] [--gain N] [--out FILE]
+    python3 spice/gen_canc_dac.py [--vcr-offset N] [--out FILE]
 """
 import argparse
 import pathlib
@@ -21,37 +30,36 @@ import pathlib
 BITS = 5
 CODES = 1 << BITS
 QUARTERS = 4
-ISTR = 20e-6
-GAIN = 16                 # string current 320 uA: vcr settles on the replicas in one clock
-LSB_V = 5.0e-3            # at tt
-BASE = 4                  # quarter-segments below code 0, room for vcr below it
-LEVEL_SHIFT = 46          # quarter-segments from code 0 up to the gate tap: 62 mV
-VCR_OFFSET = -2           # vcr half an LSB below vcb, so the search rounds
+VCR_OFFSET = -10          # quarter-LSBs: half an LSB plus two LSB of measured shifts (for now)
+BASE = 10                 # quarter-LSBs from the bottom to code 0's vcb tap: room for vcr
+TOP_MARGIN = 2            # quarter-LSBs from code 31's vcb tap up to the held top
 
-# rsil: 7 ohm/sq, width + 0.02 um, 4.5 ohm*um/w at each end (the kit's model)
-SEG_W = 8.0
+# PTAT reference: Ma (2 units) and Mb (8 units) at 1:4 density, I_P a branch
+I_P = 10e-6
+UNIT_PTAT = "w=100u l=0.5u ng=20"   # 0.05 uA/um in Ma: weak inversion, 0.5 um against DIBL
+K_UNITS = (2, 8)
+R_X = 5800.0              # n.UT.ln 4 / I_P: about 50 mV / 8.6 uA at tt
+G = 12                    # string current 12 x I_P = 120 uA
+R_LSB = 74.0              # LSB = G I_P R_LSB = G n.UT.ln 4 R_LSB / R_X: 5.6 mV at ss_cold
+# Md's gate on the string at this code: the zero then sits near code 21 (tt)
+GATE_CODE = 27.0
+# Md: M3's type, length and finger (5 um); istr (20 uA) at 0.2 uA/um
+MD = "w=100u l=0.13u ng=20"
+
+# rsil: 7 ohm/sq, width + 0.01 um, 4.5 ohm*um/w at each end (the kit's model)
+SEG_W = 4.0
+NARROW_W = 0.5
 
 
-def seg_l(ohm, w=SEG_W):
-    return (ohm - 2 * 4.5 / w) * (w + 0.02) / 7.0
+def rsil_l(ohm, w):
+    return (ohm - 2 * 4.5 / w) * (w + 0.01) / 7.0
 
 
-# level-shifted diode: M3's length at 0.0084 uA/um, where a plain diode put
-# code 0 at 0.22 V (tt); the level shift lowers code 0 by 44 mV
-DIODE = f"w={2380 * GAIN}u l=0.13u ng={476 * GAIN}"
-# mirror: L = 4 um against the drain-voltage error; the PMOS output keeps
-# 0.5 V of headroom at ss_cold
-MIRROR_N = "w=8u l=4u ng=2"
-MIRROR_P_W, MIRROR_P_L = 16, 4
-# vcb switches: vcb only needs to settle in hold, on Rb; vcr switches are wide
-# so that vcr settles on the replicas' gates within one clock at ss_cold;
-# L = 0.3 um has no halo threshold rise, and the taps sit below 0.45 V
-SWITCH = {"b": ("w=5u l=0.3u ng=1", "w=14u l=0.3u ng=2"),
-          "r": ("w=72u l=0.3u ng=12", "w=192u l=0.3u ng=32")}
 NOR2 = dict(p="w=4u l=0.13u", n="w=1u l=0.13u")
 NOR3 = dict(p="w=3u l=0.13u", n="w=0.5u l=0.13u")
 LO_BITS, HI_BITS = 2, 3
-# wire loads at 0.2 fF/um: string strips at 10 um pitch, tap switches beside
+SWITCH = {"b": ("w=5u l=0.3u ng=1", "w=14u l=0.3u ng=2"),
+          "r": ("w=72u l=0.3u ng=12", "w=192u l=0.3u ng=32")}
 C_PER_UM = 0.2e-15
 STRING_UM = 20.0
 GROUP_UM = 40.0
@@ -82,31 +90,46 @@ def decoder(prefix, bits, shift, size):
     return lines
 
 
-def netlist(vcr_offset=VCR_OFFSET, gain=GAIN):
+def netlist(vcr_offset=VCR_OFFSET):
     if BASE + vcr_offset < 0:
         raise ValueError("vcr offset reaches below the string")
-    top = QUARTERS * (CODES - 1) + BASE + max(vcr_offset, 0) + 1
-    gate = BASE + LEVEL_SHIFT
-    head = f"q{top}"
-    quarter_r = LSB_V / QUARTERS / (gain * ISTR)
+    top = QUARTERS * (CODES - 1) + BASE + max(vcr_offset, 0) + TOP_MARGIN
+    quarter_r = R_LSB / QUARTERS
+    gate = round(QUARTERS * GATE_CODE) + BASE
     ports = " ".join([f"c{b}" for b in reversed(range(BITS))]
                      + [f"c{b}b" for b in reversed(range(BITS))]
                      + ["istr", "vcb", "vcr", "vdd", "vss"])
-    out = [f"* canc_dac: generated by spice/gen_canc_dac.py (vcr offset {vcr_offset}, gain {gain}); edit the generator",
+    out = [f"* canc_dac: generated by spice/gen_canc_dac.py (vcr offset {vcr_offset}); edit the generator",
            f".subckt canc_dac {ports}",
            "* junction areas left 0: the kit's MOS computes them from w and ng",
-           f"* string: {top} quarter-segments of {quarter_r:g} ohm at {gain} x istr",
-           f"* code k: vcb = q(4k+{BASE}), vcr = q(4k+{BASE + vcr_offset}); device gate at q{gate}"]
+           f"* string: {top} quarter-segments of {quarter_r:g} ohm at {G} x {I_P * 1e6:g} uA",
+           f"* code k: vcb = q(4k+{BASE}), vcr = q(4k+{BASE + vcr_offset}); held top q{top}"]
+    out.append("* PTAT current: Ma and Mb at 1:4 density, n.UT.ln 4 across Rx; Pa, Pb 1:1")
+    na, nb = K_UNITS
+    for i in range(na):
+        out.append(f"XMa{i} ga ga vss vss sg13_lv_nmos {UNIT_PTAT}")
+    for i in range(nb):
+        out.append(f"XMb{i} pg ga sx vss sg13_lv_nmos {UNIT_PTAT}")
+    out.append(f"XRx sx vss vss rsil w={NARROW_W:g}u l={rsil_l(R_X, NARROW_W):.2f}u")
+    out.append("XPa ga pg vdd vdd sg13_lv_pmos w=16u l=8u ng=1")
+    out.append("XPb pg pg vdd vdd sg13_lv_pmos w=16u l=8u ng=1")
+    out.append("* start-up: with no string current Md is off and istr lifts its drain")
+    out.append("XSu pg istr ga vss sg13_lv_nmos w=0.5u l=10u ng=1")
+    out.append(f"* string current: {G} copies of Pb")
+    for i in range(G):
+        out.append(f"XPs{i} q{top} pg vdd vdd sg13_lv_pmos w=16u l=8u ng=1")
+    out.append(f"* string: rsil, {SEG_W:g} um wide")
     for i in range(top):
-        out.append(f"XR{i} q{i + 1} q{i} vss rsil w={SEG_W:g}u l={seg_l(quarter_r):.3f}u")
-    out.append("* level-shifted diode: M3's type and length, so the codes track its threshold")
-    out.append(f"XMd q0 q{gate} vss vss sg13_lv_nmos {DIODE}")
-    out.append(f"* string current: istr into an NMOS diode, 1:1 to a PMOS diode, {gain}:1 on top")
-    out.append(f"XMr istr istr vss vss sg13_lv_nmos {MIRROR_N}")
-    out.append(f"XMa pr istr vss vss sg13_lv_nmos {MIRROR_N}")
-    out.append(f"XMp pr pr vdd vdd sg13_lv_pmos w={MIRROR_P_W}u l={MIRROR_P_L}u ng=2")
-    for i in range(gain):
-        out.append(f"XMo{i} {head} pr vdd vdd sg13_lv_pmos w={MIRROR_P_W}u l={MIRROR_P_L}u ng=2")
+        out.append(f"XR{i} q{i + 1} q{i} vss rsil w={SEG_W:g}u l={rsil_l(quarter_r, SEG_W):.3f}u")
+    out.append("* Md: M3's type, length and finger at istr; its drain is the loop's first stage")
+    out.append(f"XMd istr q{gate} vss vss sg13_lv_nmos {MD}")
+    out.append("* Md's drain on the PMOS diode Mpr: Md's change of current, mirrored by Mp into the")
+    out.append("* diode Mn and ten times by the shunt Ms at the bottom")
+    out.append("XMpr istr istr vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1")
+    out.append("XMp n istr vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1")
+    out.append("XMn n n vss vss sg13_lv_nmos w=4u l=0.5u ng=1")
+    for i in range(10):
+        out.append(f"XMs{i} q0 n vss vss sg13_lv_nmos w=4u l=0.5u ng=1")
     out.append("* decoders: lo<m> high for c1 c0 = m, hi<g> high for c4 c3 c2 = g")
     out += decoder("lo", LO_BITS, 0, NOR2)
     out += decoder("hi", HI_BITS, LO_BITS, NOR3)
@@ -133,7 +156,7 @@ def netlist(vcr_offset=VCR_OFFSET, gain=GAIN):
         out.append(f"Cwlo{m} lo{m} vss {farad(LO_UM)}")
     for g in range(groups):
         out.append(f"Cwhi{g} hi{g} vss {farad(HI_UM)}")
-    for net in ("vcb", "vcr", "istr", "pr"):
+    for net in ("vcb", "vcr", "istr", "pg", "ga", "n"):
         out.append(f"Cw{net} {net} vss {farad(OUT_UM)}")
     out.append(".ends canc_dac")
     return "\n".join(out) + "\n"
@@ -142,12 +165,10 @@ def netlist(vcr_offset=VCR_OFFSET, gain=GAIN):
 def main():
     parser = argparse.ArgumentParser(description="write canc_dac.spice")
     parser.add_argument("--vcr-offset", type=int, default=VCR_OFFSET,
-                        help="vcr against vcb in quarter-segments (default %(default)s)")
-    parser.add_argument("--gain", type=int, default=GAIN,
-                        help="string current over istr (default %(default)s)")
+                        help="vcr against vcb in quarter-LSBs (default %(default)s)")
     parser.add_argument("--out", default=str(pathlib.Path(__file__).resolve().parent / "canc_dac.spice"))
     args = parser.parse_args()
-    pathlib.Path(args.out).write_text(netlist(args.vcr_offset, args.gain))
+    pathlib.Path(args.out).write_text(netlist(args.vcr_offset))
     print(f"wrote {args.out}")
 
 
