@@ -2,13 +2,14 @@ canc_dac codes and settling
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param itest=0
+.param itest=0 ramp=0
 .csparam vddc={vdd}
 
 .options method=gear reltol=1e-4
-Vdut vdd_dut 0 {vdd}
-Vaux vdd_aux 0 {vdd}
-Vload vdd_load 0 {vdd}
+* supplies: constant, or (ramp = 1) from 0 V to vdd in 500 ns, for the start-up
+Vdut vdd_dut 0 pwl(0 {vdd*(1-ramp)} 500n {vdd})
+Vaux vdd_aux 0 pwl(0 {vdd*(1-ramp)} 500n {vdd})
+Vload vdd_load 0 pwl(0 {vdd*(1-ramp)} 500n {vdd})
 * bias from bias_gen on the load supply; istr sourced into the DAC through a
 * 0 V sensor, so the DAC's current is its supply's plus istr
 iref vdd_load iref 20u
@@ -156,6 +157,22 @@ foreach t0 100n 400n 700n 1000n
     end
   end
 end
+* start-up: the supplies ramp from 0 V (every node at rest), the codes run as
+* above and end at 16; vcb must reach code 16's level
+alterparam ramp = 1
+reset
+tran 1n 1900n
+let vend = -1
+meas tran vend find v(vcb) at=1890n
+let sterr = 0
+if vend < 0
+  let failed = failed + 1
+else
+  let sterr = abs(vend - vcbk[16])/lsb
+  if sterr > 0.5
+    let failed = failed + 1
+  end
+end
 let lsb = lsb*1e3
 let rbmax = rbmax/1e3
 let rrmax = rrmax/1e3
@@ -177,6 +194,7 @@ echo "vcr_offset_lsb = $&offs"
 echo "vcb_r_out_max_kohm = $&rbmax"
 echo "vcr_r_out_max_kohm = $&rrmax"
 echo "replica_gate_settle_ns = $&settle"
+echo "startup_err_lsb = $&sterr"
 echo "i_dac_ua = $&idac"
 echo "i_hold_ua = $&ihold"
 echo "failed_measures = $&failed"
