@@ -2,7 +2,7 @@ canc_dac codes and settling
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param itest=0 ramp=0
+.param itest=0 ramp=0 steps=1
 .csparam vddc={vdd}
 
 .options method=gear reltol=1e-4
@@ -22,15 +22,15 @@ Vistr istrb istr 0
 * DC sources Vd<j> set the codes of the operating points (the PWLs are 0
 * there) and code 16 under the transient's PWLs
 Vd4 b4 b4x 0
-Vb4 b4x 0 pwl(0 0 700n 0 700.1n {-vdd} 1000n {-vdd} 1000.1n 0)
+Vb4 b4x 0 pwl(0 0 700n 0 700.1n {-steps*vdd} 1000n {-steps*vdd} 1000.1n 0)
 Vd3 b3 b3x 0
-Vb3 b3x 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
+Vb3 b3x 0 pwl(0 0 100n 0 100.1n {steps*vdd} 400n {steps*vdd} 400.1n 0 700n 0 700.1n {steps*vdd} 1000n {steps*vdd} 1000.1n 0)
 Vd2 b2 b2x 0
-Vb2 b2x 0 pwl(0 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
+Vb2 b2x 0 pwl(0 0 700n 0 700.1n {steps*vdd} 1000n {steps*vdd} 1000.1n 0)
 Vd1 b1 b1x 0
-Vb1 b1x 0 pwl(0 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
+Vb1 b1x 0 pwl(0 0 700n 0 700.1n {steps*vdd} 1000n {steps*vdd} 1000.1n 0)
 Vd0 b0 b0x 0
-Vb0 b0x 0 pwl(0 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
+Vb0 b0x 0 pwl(0 0 700n 0 700.1n {steps*vdd} 1000n {steps*vdd} 1000.1n 0)
 Xt4 c4 b4 vdd_aux 0 sg13g2_buf_1
 Xt3 c3 b3 vdd_aux 0 sg13g2_buf_1
 Xt2 c2 b2 vdd_aux 0 sg13g2_buf_1
@@ -64,7 +64,7 @@ let k = 0
 let bit = 0
 let bv = 0
 let lsb = 0
-let steps = vector(31)
+let dsteps = vector(31)
 let dnl = 0
 let offs = 0
 let v0 = 0
@@ -125,10 +125,10 @@ end
 let lsb = (vcbk[31] - vcbk[0])/31
 let k = 0
 while k < 31
-  let steps[k] = (vcbk[k+1] - vcbk[k])/lsb - 1
+  let dsteps[k] = (vcbk[k+1] - vcbk[k])/lsb - 1
   let k = k + 1
 end
-let dnl = vecmax(abs(steps))
+let dnl = vecmax(abs(dsteps))
 let offs = mean(vcbk - vcrk)/lsb
 * settling: the last time replica B2's canceller gate is off its final value
 * by more than a quarter LSB, after each code change
@@ -157,19 +157,27 @@ foreach t0 100n 400n 700n 1000n
     end
   end
 end
-* start-up: the supplies ramp from 0 V (every node at rest), the codes run as
-* above and end at 16; vcb must reach code 16's level
+* start-up: the supplies ramp from 0 V (every node at rest) to vdd at 500 ns
+* with code 16 held; the time from then until vcb stays within a quarter
+* LSB of code 16's level
 alterparam ramp = 1
+alterparam steps = 0
 reset
-tran 1n 1900n
+alter vd4 dc=$&vddc
+tran 1n 2000n
 let vend = -1
-meas tran vend find v(vcb) at=1890n
+meas tran vend find v(vcb) at=1990n
+let serr = abs(v(vcb) - vcbk[16])
+let tstart = -1
+meas tran tstart when serr=$&qlsb cross=last from=500n to=1990n
 let sterr = 0
-if vend < 0
+let startup = 0
+if vend < 0 | tstart < 0
   let failed = failed + 1
 else
   let sterr = abs(vend - vcbk[16])/lsb
-  if sterr > 0.5
+  let startup = (tstart - 500n)*1e9
+  if sterr > 0.25
     let failed = failed + 1
   end
 end
@@ -194,6 +202,7 @@ echo "vcr_offset_lsb = $&offs"
 echo "vcb_r_out_max_kohm = $&rbmax"
 echo "vcr_r_out_max_kohm = $&rrmax"
 echo "replica_gate_settle_ns = $&settle"
+echo "startup_ns = $&startup"
 echo "startup_err_lsb = $&sterr"
 echo "i_dac_ua = $&idac"
 echo "i_hold_ua = $&ihold"

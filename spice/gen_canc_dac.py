@@ -42,8 +42,8 @@ I_P = 10e-6
 UNIT_PTAT = "w=100u l=0.5u ng=20"   # 0.05 uA/um in Ma: weak inversion, 0.5 um against DIBL
 K_UNITS = (2, 8)
 R_X = 5800.0              # n.UT.ln 4 / I_P: about 50 mV / 8.6 uA at tt
-G = 12                    # string current 12 x I_P = 120 uA
-R_LSB = 74.0              # LSB = G I_P R_LSB = G n.UT.ln 4 R_LSB / R_X: 5.6 mV at ss_cold
+G = 14                    # string current 14 x I_P, about 135 uA at tt
+R_LSB = 63.4              # LSB = G I_P R_LSB = G n.UT.ln 4 R_LSB / R_X: 5.6 mV at ss_cold
 # Md's gate on the string at this code: the zero then sits near code 21 (tt)
 GATE_CODE = 27.0
 # Md: M3's type, length and finger (5 um); istr (20 uA) at 0.2 uA/um
@@ -118,15 +118,16 @@ def netlist(vcr_offset=VCR_OFFSET):
         out.append(f"XMb{i} pg ga sx vss sg13_lv_nmos {UNIT_PTAT}")
     out.append(f"* Rx: {R_X:g} ohm, {NARROW_W:g} um wide to keep it short; the LSB is G R_LSB / R_X of n.UT.ln 4")
     out.append(f"XRx sx vss vss rsil w={NARROW_W:g}u l={rsil_l(R_X, NARROW_W):.2f}u")
-    out.append("* Pa, Pb 1:1 at about 9 uA (tt); 8 um long against the drain-voltage error of the copies")
-    out.append("XPa ga pg vdd vdd sg13_lv_pmos w=16u l=8u ng=1")
-    out.append("XPb pg pg vdd vdd sg13_lv_pmos w=16u l=8u ng=1")
+    out.append("* Pa, Pb 1:1 at about 9 uA (tt), 4 um long; pg carries 14 gates (about 7 pF), so start-up is short")
+    out.append("XPa ga pg vdd vdd sg13_lv_pmos w=8u l=4u ng=1")
+    out.append("XPb pg pg vdd vdd sg13_lv_pmos w=8u l=4u ng=1")
     out.append("* start-up: with no string current Md is off and istr lifts its drain to vdd, so Su")
-    out.append("* pulls pg down; 0.5/40 um leaves 0.13 uA in Ma's branch when running (tt)")
-    out.append("XSu pg istr ga vss sg13_lv_nmos w=0.5u l=40u ng=1")
+    out.append("* pulls pg down into Ma's branch; the diode Sd under it keeps 0.05 uA there when running (tt)")
+    out.append("XSu pg istr su vss sg13_lv_nmos w=1u l=2u ng=1")
+    out.append("XSd su su ga vss sg13_lv_nmos w=1u l=2u ng=1")
     out.append(f"* string current: {G} copies of Pb, about {G * 9.7:.0f} uA at tt: slews 32 pF by 8 LSB in 25 ns")
     for i in range(G):
-        out.append(f"XPs{i} q{top} pg vdd vdd sg13_lv_pmos w=16u l=8u ng=1")
+        out.append(f"XPs{i} q{top} pg vdd vdd sg13_lv_pmos w=8u l=4u ng=1")
     out.append(f"* string: rsil, {SEG_W:g} um wide ({quarter_r:g} ohm a quarter, ends 2.25 ohm of it)")
     for i in range(top):
         out.append(f"XR{i} q{i + 1} q{i} vss rsil w={SEG_W:g}u l={rsil_l(quarter_r, SEG_W):.3f}u")
