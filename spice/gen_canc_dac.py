@@ -39,11 +39,11 @@ TOP_MARGIN = 2            # quarter-LSBs from code 31's vcb tap up to the string
 
 # PTAT reference: Ma (2 units) and Mb (8 units) at 1:4 density, I_P a branch
 I_P = 10e-6
-UNIT_PTAT = "w=100u l=0.5u ng=20"   # 0.05 uA/um in Ma: weak inversion, 0.5 um against DIBL
+UNIT_PTAT = "w=50u l=0.5u ng=10"    # 0.09 uA/um in Ma: weak inversion, 0.5 um against DIBL
 K_UNITS = (2, 8)
 R_X = 5800.0              # n.UT.ln 4 / I_P: about 50 mV / 8.6 uA at tt
-G = 14                    # string current 14 x I_P, about 135 uA at tt
-R_LSB = 63.4              # LSB = G I_P R_LSB = G n.UT.ln 4 R_LSB / R_X: 5.6 mV at ss_cold
+G = 15                    # string current 15 x I_P, about 130 uA at tt
+R_LSB = 65.1              # LSB = G I_P R_LSB = G n.UT.ln 4 R_LSB / R_X: 5.6 mV at ss_cold
 # Md's gate on the string at this code: the zero then sits near code 21 (tt)
 GATE_CODE = 27.0
 # Md: M3's type, length and finger (5 um); istr (20 uA) at 0.2 uA/um
@@ -111,23 +111,23 @@ def netlist(vcr_offset=VCR_OFFSET):
            f"* code k: vcb = q(4k+{BASE}), vcr = q(4k+{BASE + vcr_offset}); Md's gate at q{gate}"]
     na, nb = K_UNITS
     out.append("* PTAT current: Ma (2 units) and Mb (8 units) at 1:4 density put n.UT.ln 4 across Rx;")
-    out.append("* 100/0.5 um units at 0.05 uA/um keep them in weak inversion, 0.5 um against DIBL")
+    out.append("* 50/0.5 um units, about 0.09 uA/um in Ma: weak inversion with little gate (ga starts fast)")
     for i in range(na):
         out.append(f"XMa{i} ga ga vss vss sg13_lv_nmos {UNIT_PTAT}")
     for i in range(nb):
         out.append(f"XMb{i} pg ga sx vss sg13_lv_nmos {UNIT_PTAT}")
     out.append(f"* Rx: {R_X:g} ohm, {NARROW_W:g} um wide to keep it short; the LSB is G R_LSB / R_X of n.UT.ln 4")
     out.append(f"XRx sx vss vss rsil w={NARROW_W:g}u l={rsil_l(R_X, NARROW_W):.2f}u")
-    out.append("* Pa, Pb 1:1 at about 9 uA (tt), 4 um long; pg carries 14 gates (about 7 pF), so start-up is short")
-    out.append("XPa ga pg vdd vdd sg13_lv_pmos w=8u l=4u ng=1")
-    out.append("XPb pg pg vdd vdd sg13_lv_pmos w=8u l=4u ng=1")
+    out.append("* Pa, Pb 1:1 at about 8.6 uA (tt), 4/4 um: pg carries 17 small gates, so start-up is short")
+    out.append("XPa ga pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1")
+    out.append("XPb pg pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1")
     out.append("* start-up: with no string current Md is off and istr lifts its drain to vdd, so Su")
     out.append("* pulls pg down into Ma's branch; the diode Sd under it keeps 0.05 uA there when running (tt)")
     out.append("XSu pg istr su vss sg13_lv_nmos w=1u l=2u ng=1")
     out.append("XSd su su ga vss sg13_lv_nmos w=1u l=2u ng=1")
-    out.append(f"* string current: {G} copies of Pb, about {G * 9.7:.0f} uA at tt: slews 32 pF by 8 LSB in 25 ns")
+    out.append(f"* string current: {G} copies of Pb, about {G * 8.6:.0f} uA at tt: slews 32 pF by 8 LSB in 20 ns")
     for i in range(G):
-        out.append(f"XPs{i} q{top} pg vdd vdd sg13_lv_pmos w=8u l=4u ng=1")
+        out.append(f"XPs{i} q{top} pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1")
     out.append(f"* string: rsil, {SEG_W:g} um wide ({quarter_r:g} ohm a quarter, ends 2.25 ohm of it)")
     for i in range(top):
         out.append(f"XR{i} q{i + 1} q{i} vss rsil w={SEG_W:g}u l={rsil_l(quarter_r, SEG_W):.3f}u")
