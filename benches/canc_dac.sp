@@ -5,7 +5,7 @@ canc_dac codes and settling
 .param itest=0 ramp=0 steps=1
 .csparam vddc={vdd}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 * supplies: constant, or (ramp = 1) from 0 V to vdd in 500 ns, for the start-up
 Vdut vdd_dut 0 pwl(0 {vdd*(1-ramp)} 500n {vdd})
 Vaux vdd_aux 0 pwl(0 {vdd*(1-ramp)} 500n {vdd})
@@ -98,6 +98,12 @@ foreach pass 1 2
       let j = j + 1
     end
     op
+    * a failed operating point leaves no v(vcb): okop stays 0
+    let okop = 0
+    let okop = v(vcb)*0 + 1
+    if okop = 0
+      let failed = failed + 1
+    end
     if $pass = 1
       let vcbk[k] = v(vcb)
       let vcrk[k] = v(vcr)
