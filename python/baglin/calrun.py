@@ -7,6 +7,7 @@ instance and its mismatch draw: they open the controller's links, hold its pins 
 force the core's vcb or its gates, so what they measure belongs to the circuit that calibrated.
 In those runs rst_n stays low, so the controller sits in reset.
 """
+import importlib.util
 import pathlib
 import shutil
 
@@ -32,7 +33,11 @@ BIT_CLOCKS = 8
 # DC paths of the noise run: 1 gohm from vcr to each held canceller gate and across each of the
 # integrator's inputs; 1 mohm for the trim's gate, where leakage through 1 gohm moved it 0.1 V
 NOISE_KEEP, NOISE_HOLD = 1e9, 1e6
-BASE_QUARTER, QUARTERS_A_CODE = 4, 4   # canc_dac: code k's vcb is tap q(4k+4)
+# canc_dac's taps, from its generator: code k's vcb is string node q(QUARTERS k + BASE)
+_GEN = importlib.util.spec_from_file_location("gen_canc_dac", bench.ROOT / "spice/gen_canc_dac.py")
+GEN_CANC_DAC = importlib.util.module_from_spec(_GEN)
+_GEN.loader.exec_module(GEN_CANC_DAC)
+BASE_QUARTER, QUARTERS_A_CODE = GEN_CANC_DAC.BASE, GEN_CANC_DAC.QUARTERS
 
 
 PINS = ["code4", "code3", "code2", "code1", "code0", "pre", "step", "half", "phase", "chop",
