@@ -22,13 +22,19 @@ T_RAMP = 0.5e-6          # supply ramp, 0 to vdd
 T_CLK = 50e-9            # 20 MHz, rising edges at k T_CLK
 T_CAL = 3.6e-6           # end of the calibration run; done rises near 2.8 us
 T_MAX = 2e-9             # largest step of the calibration run: 2 ns took 10 % fewer points than 1 ns
+# The calibration run at reltol 1e-3: half the points of 1e-4 at tt, with p - n at the five strobes
+# within 0.9 mV (0.03 LSB at 35 mV an LSB) of 1e-4; trapezoidal steps at 1e-4 took 79 % of the points
+CAL_RELTOL = 1e-3
+# g3 runs at 100 ps: the core's g3 at its zero within 0.003 mA/V3 (0.003 LSB) of 50 ps; 200 ps
+# moved it 0.034 mA/V3
+G3_STEP = 100e-12
 F_TONE = 2.44e9
 TONE_WINDOW = 30 / 2.44e9  # 30 periods of 2.44 GHz
 JOIN, OPEN = 1e-3, 1e12
 START_CODE = 16          # the untrimmed code the search starts from
 MAX_G3_RUNS = 12         # a walk from one end to the other and its bisection take 10
 T_STB = 5e-9             # offset runs: the strobe rises here, cmp is read 9 ns later
-OFFSET_SPAN, OFFSET_STEPS = 8e-3, 8   # bisection over +-8 mV: 0.06 mV at the end
+OFFSET_SPAN, OFFSET_STEPS = 8e-3, 6   # bisection over +-8 mV: 0.25 mV at the end
 BIT_CLOCKS = 8
 # DC paths of the noise run: 1 gohm from vcr to each held canceller gate and across each of the
 # integrator's inputs; 1 mohm for the trim's gate, where leakage through 1 gohm moved it 0.1 V
@@ -177,7 +183,7 @@ def check_rails(found):
 
 def run1_lines(vdd):
     """The calibration run and what it reads: time, code, pins at the rails."""
-    return [f"tran 1n {T_CAL} 0 {T_MAX}",
+    return [f"option reltol={CAL_RELTOL:g}", f"tran 1n {T_CAL} 0 {T_MAX}",
             f"meas tran t95 when v(vdd)={0.95 * vdd} rise=1",
             f"meas tran t_done when v(done)={0.5 * vdd} rise=1",
             *code_lines(vdd, T_CAL - 10e-9),
@@ -214,7 +220,7 @@ def g3_run(code, prefix="g3core"):
     t_stop = coreg3.pwl()[1]
     return ["alterparam vcbf = $&vf",
             "reset",
-            f"tran 50p {t_stop:.4g} 0 50p",
+            f"tran {G3_STEP:.3g} {t_stop:.4g} 0 {G3_STEP:.3g}",
             "let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
             f"meas tran vcb_now find v(xip.vcb) at={t_stop / 2:.4g}",
             f'echo "vcb_forced_{code} = $&vcb_now"',
@@ -282,7 +288,7 @@ def g3_search_lines(max_runs=MAX_G3_RUNS):
              "  let vf = taps[cc]",
              "  alterparam vcbf = $&vf",
              "  reset",
-             f"  tran 50p {t_stop:.4g} 0 50p",
+             f"  tran {G3_STEP:.3g} {t_stop:.4g} 0 {G3_STEP:.3g}",
              "  let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
              f"  meas tran vcb_now find v(xip.vcb) at={t_stop / 2:.4g}"]
     for n, (a, b) in enumerate(level_windows()):
@@ -430,7 +436,7 @@ def calibrate_and_zero(folder, vdd, name="calg3", extra=()):
     lines += [f"if measured[{START_CODE}] eq 0",
               f"  let vf = taps[{START_CODE}]",
               "  alterparam vcbf = $&vf", "  reset",
-              f"  tran 50p {coreg3.pwl()[1]:.4g} 0 50p",
+              f"  tran {G3_STEP:.3g} {coreg3.pwl()[1]:.4g} 0 {G3_STEP:.3g}",
               "  let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
               f"  wrdata g3start_{START_CODE}.dat v(st) idiff",
               "end"]
