@@ -34,8 +34,8 @@ BITS = 5
 CODES = 1 << BITS
 QUARTERS = 4
 # vcr against vcb, quarter-LSBs. The search rounds when the sense's decisions change sign half an
-# LSB of trial code above the core's g3 zero; with vcr 2.5 LSB below vcb they changed sign 2.3, 2.8,
-# 2.2 and 1.8 LSB too high at tt, ss_cold, ss_hot and ff_cold (calcode, no mismatch), so vcr sits
+# LSB of trial code above the core's g3 zero; with vcr 2.5 LSB below vcb they changed sign 1.8, 2.8,
+# 2.2 and 2.3 LSB too high at tt, ss_cold, ss_hot and ff_cold (calcode, no mismatch), so vcr sits
 # a quarter LSB below vcb, and the corners leave -0.55 to +0.45 LSB (doc/failures.md)
 VCR_OFFSET = -1
 BASE = 10                 # quarter-LSBs from the bottom to code 0's vcb tap: room for vcr
