@@ -48,7 +48,11 @@ def main():
     print(f"g3_runs = {len(core['codes'])}")
     print(f"distance_lsb = {distance:.4f}")
     print(f"dg3_ma_per_code = {dg3 * 1e3:.4f}")
-    print(f"g3_before = {core['start'] * 1e3:.4f}")
+    if core["start"] is not None:
+        print(f"g3_before = {core['start'] * 1e3:.4f}")
+    else:
+        print(f"g3 at the untrimmed code {calrun.START_CODE}: not measured (the search did not "
+              "reach it; make blocks gives it at each corner)")
     print(f"g3_after = {g3[list(core['codes']).index(cal_code)] * 1e3:.4f}")
     print(f"comp_offset_mv = {core['comp_offset_mv']:.4f}")
     print(f"monotonic_misses = {len(g3fit.monotonic(codes, g3))}")

@@ -20,7 +20,7 @@ COSIM = bench.ROOT / "benches/cosim/baglin_cal.inc"
 
 T_RAMP = 0.5e-6          # supply ramp, 0 to vdd
 T_CLK = 50e-9            # 20 MHz, rising edges at k T_CLK
-T_CAL = 3.6e-6           # end of the calibration run; done rises near 2.8 us
+T_CAL = 3.3e-6           # end of the calibration run; done rises at 3.15 us, 2.68 us after 95 % supply
 T_MAX = 2e-9             # largest step of the calibration run: 2 ns took 10 % fewer points than 1 ns
 # The calibration run at reltol 1e-3: half the points of 1e-4 at tt, with p - n at the five strobes
 # within 0.9 mV (0.03 LSB at 35 mV an LSB) of 1e-4; trapezoidal steps at 1e-4 took 79 % of the points
@@ -71,19 +71,15 @@ def pin_hooks():
     """Links from the controller to the IP's pins, and hooks that hold the pins after it.
 
     link joins the controller (the calibration run). hold ties every pin to its level in hold
-    (pre and pd through holdhi to vdd, the others to vss); nhook pulls pre and pd low instead
-    (the sense's noise run); the strobe's hold goes through a source that pulses it once when
-    spulse = 1 (the comparator's offset runs).
+    (pre and pd through holdhi to vdd, the others to vss). The later runs change them by alter:
+    rnkpre and rnkpd pull pre and pd low (the sense's noise run), rhkstb pulses the strobe once
+    (the comparator's offset runs).
     """
     lines = ["* hooks: each controller pin from the controller (link) or held (hold)"]
     for pin in PINS:
         lines.append(f"rlk{pin} d{pin}_c d{pin} {{link}}")
         if pin in HIGH_IN_HOLD:
-            lines += [f"rhd{pin} vdd d{pin} {{holdhi}}", f"rnk{pin} d{pin} 0 {{nhook}}"]
-        elif pin == "strobe":
-            lines += ["* one strobe pulse: a periodic one put breakpoints through the calibration",
-                      f"vstbf stbf 0 pulse(0 {{vdd*spulse}} {T_STB} 0.1n 0.1n 10n 1)",
-                      "rhdstrobe stbf dstrobe {hold}"]
+            lines += [f"rhd{pin} vdd d{pin} {{holdhi}}", f"rnk{pin} d{pin} 0 {OPEN}"]
         else:
             lines.append(f"rhd{pin} d{pin} 0 {{hold}}")
     return lines
@@ -98,9 +94,7 @@ def deck(folder, vdd, tone_dbm=None, t_tone=None, title="BAGLIN whole circuit"):
     """
     t95 = 0.95 * T_RAMP
     lines = [f"* {title}", bench.prelude(["lna", "cal_sense", "baglin_analog"]),
-             f".param vdd={vdd} ramp=1 link={JOIN} hold={OPEN} holdhi={OPEN} spulse=0",
-             f".param hook={OPEN} vcbf=0.3 gs=0 chook={OPEN} vos=0",
-             f".param nhook={OPEN} rvcr={OPEN} vcrf=0.3 rtg={OPEN} vtg=0.5 rkeep={OPEN} sz=0",
+             f".param vdd={vdd} ramp=1 link={JOIN} hold={OPEN} holdhi={OPEN} hook={OPEN} gs=0",
              "* supply ramp (ramp = 1) or the supply at once (ramp = 0)",
              f"vdd vdd 0 pwl(0 {{(1-ramp)*vdd}} {T_RAMP} {{vdd}})",
              "* rst_n: a 2 ns edge through 1 kohm into 50 fF of wire and input",
@@ -133,14 +127,16 @@ def deck(folder, vdd, tone_dbm=None, t_tone=None, title="BAGLIN whole circuit"):
               cosim(folder),
               *pin_hooks(),
               "* hooks: the core's vcb forced to vcbf; its gates forced to vbn +- steps",
-              "vvcbf vcbf 0 {vcbf}", "rhkvcb vcbf xip.vcb {hook}",
+              "vvcbf vcbf 0 0.3", "rhkvcb vcbf xip.vcb {hook}",
               f"vst st 0 pwl({coreg3.pwl()[0]})",
               f"egpf gpf 0 vol='v(xip.vbn)+{{gs}}*v(st)*{coreg3.UNIT / 2}'",
               f"egnf gnf 0 vol='v(xip.vbn)-{{gs}}*v(st)*{coreg3.UNIT / 2}'",
               "rhkgp gpf xip.xlna.gp {hook}", "rhkgn gnf xip.xlna.gn {hook}",
-              "* hooks: the comparator's inputs forced to vdd/2 +- vos/2",
-              "vpf pf 0 {vdd/2+vos/2}", "vnf nf 0 {vdd/2-vos/2}",
-              "rhkp pf xip.p {chook}", "rhkn nf xip.n {chook}",
+              "* hooks: the comparator's inputs forced to vdd/2 +- vos/2, its strobe pulsed once",
+              "vpf pf 0 {vdd/2}", "vnf nf 0 {vdd/2}",
+              f"rhkp pf xip.p {OPEN}", f"rhkn nf xip.n {OPEN}",
+              f"vstbf stbf 0 pulse(0 {{vdd}} {T_STB} 0.1n 0.1n 10n 1)",
+              f"rhkstb stbf dstrobe {OPEN}",
               *SENSE_HOOKS,
               ".options method=gear reltol=1e-4"]
     return "\n".join(lines) + "\n"
@@ -148,17 +144,19 @@ def deck(folder, vdd, tone_dbm=None, t_tone=None, title="BAGLIN whole circuit"):
 
 SENSE = "xip.xsense"
 HELD_GATES = [f"{SENSE}.{unit}.{gate}" for unit in ("xa", "xb1", "xb2") for gate in ("g3a", "g3b")]
+KEEP_PATHS = [("rhkga", f"{SENSE}.ga", f"{SENSE}.ra_p"), ("rhkgb", f"{SENSE}.gb", f"{SENSE}.ra_n"),
+              *[(f"rhkg3{k}", "xip.vcr", gate) for k, gate in enumerate(HELD_GATES)]]
 SENSE_HOOKS = [
     "* hooks for the sense's noise run: vcr forced to vcrf, DC paths",
     "* for the nodes that integrate or hold (the trim's gate from vtg, the canceller gates from",
-    "* vcr, the integrator's inputs), a servo that holds p - n at DC only (its corner near",
-    "* 0.2 uHz), and the test current from P to N that the noise is referred to",
-    "vvcrf vcrf 0 {vcrf}", "rhkvcr vcrf xip.vcr {rvcr}",
-    "vvtg vtgh 0 {vtg}", f"rhktg vtgh {SENSE}.tgp {{rtg}}",
-    f"rhkga {SENSE}.ga {SENSE}.ra_p {{rkeep}}", f"rhkgb {SENSE}.gb {SENSE}.ra_n {{rkeep}}",
-    *[f"rhkg3{k} xip.vcr {gate} {{rkeep}}" for k, gate in enumerate(HELD_GATES)],
-    "esv1 sv1 0 xip.p xip.n {sz}", "rsv sv1 sv2 1meg", "csv sv2 0 1",
-    f"gsv {SENSE}.ra_n {SENSE}.ra_p sv2 0 1",
+    "* vcr, the integrator's inputs), a servo that holds p - n at DC only (rsv at 1 meg: its",
+    "* corner near 0.2 uHz, and gsv's gain 1 A/V), and the test current from P to N that the",
+    "* noise is referred to; each is open (1 Tohm, gain 0) until the noise run alters it",
+    "vvcrf vcrf 0 0.3", f"rhkvcr vcrf xip.vcr {OPEN}",
+    "vvtg vtgh 0 0.5", f"rhktg vtgh {SENSE}.tgp {OPEN}",
+    *[f"{name} {a} {b} {OPEN}" for name, a, b in KEEP_PATHS],
+    f"esv1 sv1 0 xip.p xip.n 1", f"rsv sv1 sv2 {OPEN}", "csv sv2 0 1",
+    f"gsv {SENSE}.ra_n {SENSE}.ra_p sv2 0 0",
     f"itest {SENSE}.ra_p {SENSE}.ra_n dc 0 ac 1"]
 
 
@@ -210,16 +208,18 @@ def tap(code):
     return f"xip.xdac.q{BASE_QUARTER + QUARTERS_A_CODE * code}"
 
 
+# One reset into the later runs' circuit: sources at their final values, the clock stopped, the
+# controller's pins held, vcb and the core's gates forced. Each later run changes only values by
+# alter, so the netlist is not read again and each operating point starts from the last.
 HOLD_AND_FORCE = ["alterparam ramp = 0", f"alterparam link = {OPEN}", f"alterparam hold = {JOIN}",
                   f"alterparam holdhi = {JOIN}", f"alterparam hook = {JOIN}", "alterparam gs = 1",
-                  "option reltol=1e-5 abstol=1e-13"]
+                  "reset", "option reltol=1e-5 abstol=1e-13"]
 
 
 def g3_run(code, prefix="g3core"):
     """One code's g3 run: vcb forced to the vector vf, the gates stepped, the current written."""
     t_stop = coreg3.pwl()[1]
-    return ["alterparam vcbf = $&vf",
-            "reset",
+    return ["alter @vvcbf[dc] = $&vf",
             f"tran {G3_STEP:.3g} {t_stop:.4g} 0 {G3_STEP:.3g}",
             "let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
             f"meas tran vcb_now find v(xip.vcb) at={t_stop / 2:.4g}",
@@ -286,8 +286,7 @@ def g3_search_lines(max_runs=MAX_G3_RUNS):
              "let nozero = 0", "let unbracketed = 0", "let searching = 1", "let gstep = 1",
              "while searching > 0",
              "  let vf = taps[cc]",
-             "  alterparam vcbf = $&vf",
-             "  reset",
+             "  alter @vvcbf[dc] = $&vf",
              f"  tran {G3_STEP:.3g} {t_stop:.4g} 0 {G3_STEP:.3g}",
              "  let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
              f"  meas tran vcb_now find v(xip.vcb) at={t_stop / 2:.4g}"]
@@ -300,7 +299,6 @@ def g3_search_lines(max_runs=MAX_G3_RUNS):
               '  echo "g3_deck_$&cc = $&gnow_ma"',
               "  wrdata g3core_{$&cc}.dat v(st) idiff",
               "  let nruns = nruns + 1",
-              "  let measured[cc] = 1",
               "  if gnow < 0",
               "    if cc gt lo",
               "      let lo = cc",
@@ -378,27 +376,31 @@ def noise_lines():
     the controller's links open, pd and pre low, steps and strobe low, vcr at the calibrated
     code's level, the trim's gate at its held level; the input-referred density written to
     sense_noise.dat."""
-    return ["alterparam gs = 0", f"alterparam hook = {OPEN}", f"alterparam holdhi = {OPEN}",
-            f"alterparam nhook = {JOIN}",
-            f"alterparam rvcr = {JOIN}", "alterparam vcrf = $&vcr_hold",
-            f"alterparam rtg = {NOISE_HOLD}", "alterparam vtg = $&tg_held",
-            f"alterparam rkeep = {NOISE_KEEP}", "alterparam sz = 1", "reset", "save all",
-            "noise v(xip.p,xip.n) itest dec 20 1k 4g",
+    noise_on = [("rhkvcb", OPEN), ("rhkgp", OPEN), ("rhkgn", OPEN), ("rhdpre", OPEN),
+                ("rhdpd", OPEN), ("rnkpre", JOIN), ("rnkpd", JOIN), ("rhkvcr", JOIN),
+                ("rhktg", NOISE_HOLD), ("rsv", 1e6),
+                *[(name, NOISE_KEEP) for name, _, _ in KEEP_PATHS]]
+    # back to the g3 runs' circuit
+    noise_off = [(name, JOIN if name in ("rhkvcb", "rhkgp", "rhkgn", "rhdpre", "rhdpd") else OPEN)
+                 for name, _ in noise_on]
+    return ["alter @vvcrf[dc] = $&vcr_hold", "alter @vvtg[dc] = $&tg_held", "alter @gsv[gain] = 1",
+            *[f"alter {name} = {value:g}" for name, value in noise_on],
+            "save all", "noise v(xip.p,xip.n) itest dec 20 1k 4g",
             "setplot previous",
             "wrdata sense_noise.dat inoise_spectrum",
             "let npoints = length(inoise_spectrum)", 'echo "noise_points = $&npoints"',
-            f"alterparam nhook = {OPEN}", f"alterparam rvcr = {OPEN}", f"alterparam rtg = {OPEN}",
-            f"alterparam rkeep = {OPEN}", "alterparam sz = 0", f"alterparam hook = {JOIN}",
-            f"alterparam holdhi = {JOIN}"]
+            *[f"alter {name} = {value:g}" for name, value in noise_off], "alter @gsv[gain] = 0"]
 
 
 def offset_lines(vdd):
     """Control lines for the comparator's offset on the same instances: p - n where cmp flips,
-    by bisection with its inputs forced and its strobe pulsed."""
-    lines = ["alterparam gs = 0", f"alterparam chook = {JOIN}", "alterparam spulse = 1",
+    by bisection with its inputs forced and its strobe pulsed once."""
+    lines = [f"alter rhkgp = {OPEN:g}", f"alter rhkgn = {OPEN:g}", f"alter rhdstrobe = {OPEN:g}",
+             f"alter rhkstb = {JOIN:g}", f"alter rhkp = {JOIN:g}", f"alter rhkn = {JOIN:g}",
              "option reltol=1e-4"]
     for _ in range(OFFSET_STEPS):
-        lines += ["let om = (olo + ohi)/2", "alterparam vos = $&om", "reset",
+        lines += ["let om = (olo + ohi)/2", f"let vpo = {vdd / 2} + om/2", f"let vno = {vdd / 2} - om/2",
+                  "alter @vpf[dc] = $&vpo", "alter @vnf[dc] = $&vno",
                   f"tran 0.1n {T_STB + 10e-9:.4g} 0 0.1n",
                   f"meas tran cmpv find v(cmp) at={T_STB + 9e-9:.4g}",
                   f"if cmpv gt {0.5 * vdd}", "  let ohi = om", "  let nhigh = nhigh + 1",
@@ -412,14 +414,14 @@ def calibrate_and_zero(folder, vdd, name="calg3", extra=()):
 
     Run 1 calibrates and reads every code's vcb from the DAC string in hold. Runs 2 open the
     controller's links, hold pd and pre high, force vcb to one code's level and step the core's
-    gates around vbn (coreg3's levels): g3_search_lines brackets the zero, and one more run takes
-    the untrimmed code (START_CODE) if the search did not. Runs 3 force the comparator's inputs
+    gates around vbn (coreg3's levels): g3_search_lines brackets the zero. Then .noise of the
+    sense in its integrating state (noise_lines). Runs 3 force the comparator's inputs
     and pulse its strobe: the offset by bisection. extra holds further control lines (run on the
     same instances before the offset runs). Returns the calibrated code, the calibration time,
     and the core's g3 at every code measured (fitted in Python from each run's currents).
     """
     # every vector used after a reset is made before the first analysis
-    lines = [".control", "let taps = vector(32)", "let measured = vector(32)*0", "let lv = vector(%d)" % len(coreg3.LEVELS),
+    lines = [".control", "let taps = vector(32)", "let lv = vector(%d)" % len(coreg3.LEVELS),
              "let cal_code = 0", "let vf = 0", "let vcb_now = 0", "let lvm = 0", "let gnow = 0",
              "let gnow_ma = 0", "let cc = 0", "let lo = 0", "let hi = 0", "let next = 0",
              "let nruns = 0", "let nozero = 0", "let unbracketed = 0", "let searching = 0",
@@ -432,14 +434,6 @@ def calibrate_and_zero(folder, vdd, name="calg3", extra=()):
     lines += [f"meas tran tap{c} find v({tap(c)}) at={T_CAL - 10e-9}" for c in range(32)]
     lines += [f"let taps[{c}] = tap{c}" for c in range(32)]
     lines += ['echo "taps read = 32"', *held_lines(vdd), *HOLD_AND_FORCE, *g3_search_lines()]
-    # the untrimmed code, unless the search measured it
-    lines += [f"if measured[{START_CODE}] eq 0",
-              f"  let vf = taps[{START_CODE}]",
-              "  alterparam vcbf = $&vf", "  reset",
-              f"  tran {G3_STEP:.3g} {coreg3.pwl()[1]:.4g} 0 {G3_STEP:.3g}",
-              "  let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
-              f"  wrdata g3start_{START_CODE}.dat v(st) idiff",
-              "end"]
     lines += noise_lines() + list(extra)
     lines += offset_lines(vdd) + [".endc", ".end"]
     log = bench.ngspice(deck(folder, vdd, title="BAGLIN calibration and the core's g3 zero")
@@ -465,9 +459,7 @@ def calibrate_and_zero(folder, vdd, name="calg3", extra=()):
                                "disagree in sign")
     core["vcb"] = [figures[f"vcb_tap_{c}"] for c in codes]
     core["g3_deck"] = [figures[f"g3_deck_{c}"] * 1e-3 for c in codes]
-    start = (f"{folder}/g3core_{START_CODE}.dat" if START_CODE in codes
-             else f"{folder}/g3start_{START_CODE}.dat")
-    core["start"] = coreg3.g3_of(start)["g3"]
+    core["start"] = core["g3"][codes.index(START_CODE)] if START_CODE in codes else None
     core["comp_offset_mv"] = found["comp_offset_mv"]
     core["no_zero"] = bool(found["no_zero"])
     core["unbracketed"] = bool(found["unbracketed"])
