@@ -165,12 +165,15 @@ else
   let failed = failed + 1
 end
 let g0 = g3k[0]*1e3
+let g16 = g3k[16]*1e3
 let g31 = g3k[31]*1e3
 let lsb = (vcbk[31] - vcbk[0])/31*1e3
 echo "zero_code = $&zero"
 echo "zero_vcb_v = $&zvcb"
 echo "sign_changes = $&changes"
 echo "g3_code0_ma_v3 = $&g0"
+* the untrimmed code's residual g3, before the calibration trims it
+echo "g3_code16_ma_v3 = $&g16"
 echo "g3_code31_ma_v3 = $&g31"
 echo "lsb_mv = $&lsb"
 echo "runs = $&nrun"
