@@ -208,18 +208,19 @@ def tap(code):
     return f"xip.xdac.q{BASE_QUARTER + QUARTERS_A_CODE * code}"
 
 
-# One reset into the later runs' circuit: sources at their final values, the clock stopped, the
-# controller's pins held, vcb and the core's gates forced. Each later run changes only values by
-# alter, so the netlist is not read again and each operating point starts from the last.
+# The later runs' circuit: sources at their final values, the clock stopped, the controller's
+# pins held, vcb and the core's gates forced. Each later run starts from a reset and sets its own
+# values by alter after it (a reset drops an alter made before it): an operating point started
+# from the last run's state failed now and then ('transient solution failed' at ss_cold).
 HOLD_AND_FORCE = ["alterparam ramp = 0", f"alterparam link = {OPEN}", f"alterparam hold = {JOIN}",
                   f"alterparam holdhi = {JOIN}", f"alterparam hook = {JOIN}", "alterparam gs = 1",
-                  "reset", "option reltol=1e-5 abstol=1e-13"]
+                  "option reltol=1e-5 abstol=1e-13"]
 
 
 def g3_run(code, prefix="g3core"):
     """One code's g3 run: vcb forced to the vector vf, the gates stepped, the current written."""
     t_stop = coreg3.pwl()[1]
-    return ["alter @vvcbf[dc] = $&vf",
+    return ["reset", "alter @vvcbf[dc] = $&vf",
             f"tran {G3_STEP:.3g} {t_stop:.4g} 0 {G3_STEP:.3g}",
             "let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
             f"meas tran vcb_now find v(xip.vcb) at={t_stop / 2:.4g}",
@@ -286,7 +287,7 @@ def g3_search_lines(max_runs=MAX_G3_RUNS):
              "let nozero = 0", "let unbracketed = 0", "let searching = 1", "let gstep = 1",
              "while searching > 0",
              "  let vf = taps[cc]",
-             "  alter @vvcbf[dc] = $&vf",
+             "  reset", "  alter @vvcbf[dc] = $&vf",
              f"  tran {G3_STEP:.3g} {t_stop:.4g} 0 {G3_STEP:.3g}",
              "  let idiff = i(l.xip.xlna.xldp.l1)-i(l.xip.xlna.xldn.l1)",
              f"  meas tran vcb_now find v(xip.vcb) at={t_stop / 2:.4g}"]
@@ -380,27 +381,23 @@ def noise_lines():
                 ("rhdpd", OPEN), ("rnkpre", JOIN), ("rnkpd", JOIN), ("rhkvcr", JOIN),
                 ("rhktg", NOISE_HOLD), ("rsv", 1e6),
                 *[(name, NOISE_KEEP) for name, _, _ in KEEP_PATHS]]
-    # back to the g3 runs' circuit
-    noise_off = [(name, JOIN if name in ("rhkvcb", "rhkgp", "rhkgn", "rhdpre", "rhdpd") else OPEN)
-                 for name, _ in noise_on]
-    return ["alter @vvcrf[dc] = $&vcr_hold", "alter @vvtg[dc] = $&tg_held", "alter @gsv[gain] = 1",
-            *[f"alter {name} = {value:g}" for name, value in noise_on],
+    return ["reset", "alter @vvcrf[dc] = $&vcr_hold", "alter @vvtg[dc] = $&tg_held",
+            "alter @gsv[gain] = 1", *[f"alter {name} = {value:g}" for name, value in noise_on],
             "save all", "noise v(xip.p,xip.n) itest dec 20 1k 4g",
             "setplot previous",
             "wrdata sense_noise.dat inoise_spectrum",
-            "let npoints = length(inoise_spectrum)", 'echo "noise_points = $&npoints"',
-            *[f"alter {name} = {value:g}" for name, value in noise_off], "alter @gsv[gain] = 0"]
+            "let npoints = length(inoise_spectrum)", 'echo "noise_points = $&npoints"']
 
 
 def offset_lines(vdd):
     """Control lines for the comparator's offset on the same instances: p - n where cmp flips,
     by bisection with its inputs forced and its strobe pulsed once."""
-    lines = [f"alter rhkgp = {OPEN:g}", f"alter rhkgn = {OPEN:g}", f"alter rhdstrobe = {OPEN:g}",
-             f"alter rhkstb = {JOIN:g}", f"alter rhkp = {JOIN:g}", f"alter rhkn = {JOIN:g}",
-             "option reltol=1e-4"]
+    hooks = [f"alter rhkgp = {OPEN:g}", f"alter rhkgn = {OPEN:g}", f"alter rhdstrobe = {OPEN:g}",
+             f"alter rhkstb = {JOIN:g}", f"alter rhkp = {JOIN:g}", f"alter rhkn = {JOIN:g}"]
+    lines = ["option reltol=1e-4"]
     for _ in range(OFFSET_STEPS):
         lines += ["let om = (olo + ohi)/2", f"let vpo = {vdd / 2} + om/2", f"let vno = {vdd / 2} - om/2",
-                  "alter @vpf[dc] = $&vpo", "alter @vnf[dc] = $&vno",
+                  "reset", *hooks, "alter @vpf[dc] = $&vpo", "alter @vnf[dc] = $&vno",
                   f"tran 0.1n {T_STB + 10e-9:.4g} 0 0.1n",
                   f"meas tran cmpv find v(cmp) at={T_STB + 9e-9:.4g}",
                   f"if cmpv gt {0.5 * vdd}", "  let ohi = om", "  let nhigh = nhigh + 1",
