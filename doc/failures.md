@@ -108,7 +108,93 @@ That run matters, because the model's gate lag at tt (49.0 deg, extracted core's
 larger than the schematic core's 28.6 deg (lag bench), and the model leaves out the output swing's
 own nonlinearity. The row stays unmet and in signoff/pending.
 
-## Calibration
+## Calibration, plan v4
+
+Failures met while the sense, step_gen and canc_dac were rebuilt to plan v4 and the calibration
+benches made to measure the zero. Block figures come from the block benches at the corner named
+(schematic, no mismatch); calcode figures from `signoff sim signoff/baglin.toml calcode` (extracted
+core), without mismatch unless seeds are named.
+
+**calcode's samples stopped in their g3 runs.** The time-outs of the last sign-off runs were not
+load: the controller ran in Icarus through d_cosim's ivlng, which runs vvp in a thread of its own,
+and after an alterparam and reset the two threads sometimes both waited on their condition
+variables (gdb on a stopped sample: run_vvp and cr_yield_to_sim, both in pthread_cond_wait). Fix:
+the controller through Verilator (ngspice's vlnggen), which ngspice calls in its own thread; it
+survives a reset and comes up in reset again with rst_n low.
+
+**The core's g3 read in the whole-IP deck was not the core's.** With the controller alive after a
+reset, its first clock edges moved the code pins in the g3 runs: vcr jumped 70 mV, which the
+replicas' cascodes coupled into vcas (8 mV), and the core's g3 at vcb = 0.2536 V read +7.3 mA/V3
+where a deck of the lna alone gives -5.0 mA/V3 (tt). Fix: in every run after the calibration the
+controller's pins are held at their hold levels through hooks and the clock is stopped; the g3 of
+the IP deck and of the lna alone then agree (zero at vcb = 0.29 V at tt).
+
+**A replica drawn as one instance had four times the core's mismatch.** The kit draws a length error
+of 2 nm sigma once an instance, whatever its fingers; 2 nm moves M3's current by 5 % (1.9 mV of
+gate at tt), and M3 was one instance of 80 fingers, where the drawn core has 80 instances. Fix: M1
+and M3 of each replica as 4 and 8 parallel instances (the length error then weighs twice to three
+times the core's, not eight times).
+
+**P and N have 56 to 105 ohm of their own, not the plan's 0.2 to 0.5 kohm** (sense bench): a PMOS
+that carries about 10 mA 0.16 V under vdd sits at the edge of triode. With a plain integrator
+behind the chopper, an offset at its input became a current of offset / R (about 0.2 mV an LSB).
+Fix: the integrator's amplifier senses P and N itself and chops inside its first stage, so its
+offsets stay in P and N's frame, where the chopper removes them; the standing current is split
+between a main copier (a mirror of ical), an absorber on the common-mode loop and a trim sampled in
+B. R.A.C is 224 to 1051 slots at the four corners.
+
+**The first integrator had a gain of 130** (a folded cascode with its folding PMOS in triode at
+0.2 V; R.A.C 5 slots), and 480 with longer devices; gain-boosted cascodes left their amplifiers no
+headroom at 1.08 V. Fix: two stages, 1800 in the first (sense bench).
+
+**The sense's own loops:** the common-mode amplifier's pair sat in triode with its inputs 0.16 V
+under vdd (P held 57 mV high), an NMOS trim's gate fell outside the sampling amplifier's range at
+ff_cold, the sampling amplifier leaked 0.5 uA onto the held gate and then kicked it by 3 to 8 mV
+when cut off, and its mirrors gave it 4 to 5 mV of offset at ss_hot and ff_cold; stage 1's output
+and the outputs' common-mode loops had -22 and -41 deg of margin. Fixes, in that order: a
+strong-inversion pair with a wide mirror, a PMOS trim, a symmetric amplifier with an NMOS series
+switch and a low-gm trim, low-voltage cascodes in its mirrors (offset at most 0.6 mV), 1 pF across
+each common-mode sense resistor (this is the planted fault's part). Shorting only the integrator's
+outputs in B pushed 3 pC into P and N; the chopper now opens in B and ga is shorted to gb.
+
+**step_gen's d did not follow n.UT with a resistor in a source:** that gives UT ln N. Fix: the
+gate-referred dVgs of two M3-type devices with both sources on vss, their drains held equal by
+cascodes (short devices move 77 mV of Vgs a volt of Vds), a follower carrying R0's current; d is
+3.25 to 3.65 n.UT, 90.7 mV at ss_cold (step_gen bench). Also met and mended there: the ladder copy's
+drain at 0.14 V put 9.7 % into d's temperature law, top fingers moved 0.17 % a mV of Vsd (balance
+-2.8 % at ss_hot, now within 0.3 %), the half step was 2.6 % off until every drain was held at the
+same level in both states, make-before-break and break-before-make switching, NMOS steering below
+the cascodes where PMOS switches starved the sinks (balance 22.8 %), and idle cascode sources pulled
+to vdd.
+
+**canc_dac's zero could not sit near code 16:** at ss_cold the core's g3 turns negative again about
+80 mV above its zero, so with an LSB of 5.5 mV a zero at 16 put code 31 on that second crossing.
+Fix: a PTAT LSB (an rsil ratio on a MOS dVgs) and a reference device of M3's type on the string,
+with the zero near codes 17 to 24 over the corners (zerocode bench: 20.41 tt, 20.66 ss_cold,
+24.41 ss_hot, 17.24 ff_cold). Also met there: a side branch stole 10 % of the string current, the
+first shunt loop rang for 291 ns (its compensation made a double integrator with the 32 pF of
+replica gates), start-up took 857 ns at ss_cold, and the start-up device leaked 4 % into the PTAT
+branch.
+
+**vcr 2.5 LSB below vcb put the calibration 1.8 to 2.8 codes high** (calcode at the four corners:
+the decisions changed sign 1.8, 2.8, 2.2 and 2.3 LSB above the core's zero plus half an LSB at tt,
+ss_cold, ss_hot and ff_cold). Fix: vcr a quarter LSB below vcb. The corners' spread stays: the
+calibration sits -0.55 to +0.45 LSB from where it rounds, a systematic error that one tap offset
+cannot remove (code_error attempts, below).
+
+**The whole-IP runs were too slow for CI** (a calcode sample took about 8.5 minutes under load, 4.5
+of them the calibration run): the calibration run's points come from the settling after each
+controller edge (steps grow from 10 ps to 2 ns over about 20 ns, 72 clocks), and its time from
+about 1000 transistors evaluated at each point, the drawn core's 262 among them. trtol and itl4
+changed nothing (XSPICE sets trtol to 1 with A devices). Fixes: the calibration run at reltol 1e-3
+(9657 points against 18080, the five decisions within 0.9 mV, 0.03 LSB, of 1e-4 at tt), 100 ps g3
+steps (g3 within 0.003 LSB of 50 ps), six offset steps, the run ended at 3.3 us, and sparam and
+stab setting each code by alter instead of re-reading the netlist.
+
+## Calibration, plans v1 to v3
+
+The sense of these notes (mirror cells, sinks, an integrator behind them) is replaced by plan v4's
+(above); they stay as the record of why.
 
 **The replicas' g3 depends on their drain voltage.** M3's DIBL and M2's output conductance shift the
 replica g3 by about -2 mA/V3 for each 0.1 V that the drains sit below the core's output (about
@@ -296,6 +382,13 @@ Each was a fault of the first cut found by reading it; the fix is in the tree na
 output and gave -17 dB of gain. Fix: the raw points are interpolated onto the FFT grid in Python,
 and breakpoints every 8 ps keep the step fine while the tone runs.
 
+**The two-tone at 2.445 GHz needs a 200 ns window,** twice the 100 ns of the 2.450 GHz tones used
+before, which the specification does not name. Gear's numerical damping was the cause of the
+10 ps step's error below: at 10 ps it took 0.08 dB of gain and moved IIP3 by 0.2 dB at tt, where
+trapezoidal steps of 10 ps agree with trapezoidal and gear steps of 5 ps within 0.05 dB
+(-1.709, -1.747 and -1.699 dBm at tt, code 15). trap at 20 ps put IM3 9 dB high. Fix: trapezoidal
+steps of 10 ps, and the three two-tones of a corner in parallel processes.
+
 **A 10 ps step moved the two-tone's IM3 by 3 dB** at ff_cold (IIP3 -1.38 against -3.00 dBm at
 5 ps, with the same calibrated code); tones 5 or 10 MHz apart agree at either step. Fix: 5 ps
 steps, tones 10 MHz apart, so the window is 100 ns instead of 200.
@@ -358,6 +451,13 @@ functions.
 **In a B-source `v(x)^3` is |v|^3**, an even function. Fix: `v*v*v` where a known cubic is written.
 
 ## Controller flow
+
+**Synthesis hung in Yosys's first ABC call** in the clean-clone CI run on e94abe2 (its log and its
+temporary files stopped at the same second) until the flow bench's 10 minutes ran out; three
+reruns finished in 65 to 71 s. The flow ran with TMPDIR inside its long run folder and TERM unset,
+where ABC is known to hang. Fix: flow/run.sh gives synthesis a short TMPDIR of its own and a bound
+of 300 s, and after a hang says so, removes the synthesis results and runs it once more; a second
+hang fails the bench.
 
 **The logic bench failed on the synthesised netlist** (4 failures: done one clock late, 41 cycles
 off the sequence, 5 decisions on an unknown comparator) where it passed on the RTL and on the final
