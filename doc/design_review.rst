@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand analysis (DR-1 to DR-13); a second
 reading gave R2-1 to R2-3; the first cut found DR-14 to DR-16 by simulation; a review of the first
-cut gave RV-1 to RV-4, and a review of the revised sensing plan R3-1 to R3-5. Each row names the
-failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+cut gave RV-1 to RV-4, one of the IP's connections RV-5, and a review of the revised sensing
+plan R3-1 to R3-5. Each row names the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it.
 
 Runs named here: "CI" is ``signoff run signoff/baglin.toml`` (every bench at tt, ss_cold,
 ss_hot and ff_cold; calcode also at ten mismatch seeds a corner) and ``signoff run
@@ -178,6 +179,12 @@ over temperature, outside CI.
      - 112 um cascodes (X near 0.39 V), the drawn core's output wiring cut, the tank retuned and
        the input Q raised to about 1.8
      - sparam in CI (gain_db, extracted core) and core.toml (core_gain); handled
+   * - RV-5
+     - Floating 100 ohm load: the outputs' common mode, through vcas, oscillates at ss_cold
+       during calibration
+     - high
+     - Datasheet condition: 50 ohm from each output to vss
+     - Not in CI: benches load so; stab is differential-mode
    * - R3-1
      - Capacitors on P and N leak into about 1 kohm
      - high

@@ -183,3 +183,20 @@ def test_whole_datasheet_copies_figures_and_marks_the_rest():
     tt = next(line for line in text.splitlines() if line.startswith("| tt | 2 |"))
     assert "-0.53 to 0.3" in tt and "1.25 (1 of 2 runs)" in tt
     assert "S2, sign-off of the drawn core (signoff/core.toml): not in this run" in text
+    assert "within a margin not in this run of the supply" in text    # no cal_time in the case
+
+
+def test_rst_margin_is_the_limit_less_the_longest_cal_time_and_a_clock_phase():
+    # the benches' supply reaches 95 % at 475 ns and the clock's next edge is at 500 ns:
+    # 3.2 - 0.05 - (2.676 - 0.025) = 0.499 us, rounded down to 0.49
+    assert datasheet.rst_margin_us(2.676, 3.2) == 0.49
+    assert datasheet.rst_margin_us(2.65, 3.2) == 0.52
+    cal = {"stats": stats([("tt", 2.6), ("ss_cold", 2.676)]), "run": "S1"}
+    margin, account = datasheet.rst_text(cal, 3.2)
+    assert margin == "0.49 us" and "(2.676 us, S1)" in account and "25 ns" in account
+
+
+def test_rst_margin_needs_every_corner():
+    assert datasheet.rst_text(None, 3.2)[0] == f"a margin {MISSING}"
+    tt_alone = {"stats": datasheet.typ_only(2.676, "tt"), "run": "T"}
+    assert MISSING in datasheet.rst_text(tt_alone, 3.2)[1]

@@ -13,6 +13,7 @@ import statistics
 import subprocess
 import tomllib
 
+from baglin import calrun
 from baglin.bench import all_figures
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -28,12 +29,21 @@ ROUTED = "routed controller"
 # command benches with no cells: what they simulate
 COMMAND_SOURCES = {"logic": RTL, "flow": ROUTED, "model": MODEL}
 
+# the load's common mode, as every bench terminates it; the same words stand in the README
+LOAD = ("AC-coupled into 50 ohm from each of rfout_p and rfout_n to vss (100 ohm differential), "
+        "which terminates the outputs' common mode, as in every bench. With a floating "
+        "differential load (100 ohm across rfout_p and rfout_n, no common-mode path to vss) the "
+        "outputs' common mode is not stable at the canceller's low codes, and it oscillates at "
+        "the slow cold corner (ss_cold) during calibration")
+STABILITY = ("mu is the differential mode's, with each output terminated 50 ohm to vss; "
+             "the common mode under a floating load is not covered (Operating conditions)")
 PINS = [
     ("rfin_p, rfin_n", "in", "RF input, 100 ohm differential"),
-    ("rfout_p, rfout_n", "out", "RF output into a 100 ohm differential load, AC-coupled"),
-    ("iref", "in", "reference current, 20 uA sunk from the pin"),
+    ("rfout_p, rfout_n", "out", f"RF output, {LOAD}"),
+    ("iref", "in", "reference current, 20 uA into the pin (an NMOS diode to vss)"),
     ("clk", "in", "calibration clock, 20 MHz"),
-    ("rst_n", "in", "reset, active low; released once the supply is good, starts a calibration"),
+    ("rst_n", "in", "reset, active low; must rise, with clk running, within {rst_margin} of the "
+     "supply reaching 95 % (Calibration); its rise starts a calibration"),
     ("done", "out", "calibration finished, code held"),
     ("code[4:0]", "out", "canceller code found by the calibration"),
     ("vdd", "supply", "1.08 to 1.32 V"),
@@ -446,6 +456,43 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+def release_lead_us():
+    """From the supply reaching 95 % to the benches' first clock edge (calrun's release)."""
+    t95 = 0.95 * calrun.T_RAMP
+    return (math.ceil(round(t95 / calrun.T_CLK, 9)) * calrun.T_CLK - t95) * 1e6
+
+
+def rst_margin_us(cal_time_us, limit_us):
+    """How long after the supply reaches 95 % rst_n may rise and cal_time still be met.
+
+    done comes a fixed count of clocks after the first clock edge that sees rst_n high; the
+    benches release rst_n at 95 % supply, lead before that edge, so the count takes
+    cal_time - lead. A release t later and just after an edge waits a whole clock:
+    cal_time = t + T_CLK + cal_time - lead. Rounded down to 10 ns.
+    """
+    margin = limit_us - calrun.T_CLK * 1e6 - (cal_time_us - release_lead_us())
+    return math.floor(round(margin * 100, 6)) / 100
+
+
+def rst_text(cal, limit_us):
+    """The rst_n margin, and the Calibration section's account of it."""
+    if not cal or not cal["stats"] or cal["stats"]["max"] is None or limit_us is None:
+        # a typical run alone gives no longest cal_time over the corners
+        return f"a margin {MISSING}", f"The margin for rst_n's release: {MISSING}."
+    longest = cal["stats"]["max"]
+    margin = rst_margin_us(longest, limit_us)
+    lead_ns = release_lead_us() * 1e3
+    wait_ns = calrun.T_CLK * 1e9 - lead_ns
+    return f"{margin:.2f} us", (
+        f"The benches release rst_n as the supply reaches 95 %, {lead_ns:.0f} ns before a clock "
+        "edge, and done comes a fixed count of clocks after the first edge that sees rst_n "
+        "high, so a later release adds its delay to cal_time. The cal_time limit of "
+        f"{limit_us:g} us less the longest cal_time above ({fmt(longest)} us, {cal['run']}) leaves "
+        f"{limit_us - longest:.3f} us; a release just after an edge waits {wait_ns:.0f} ns longer "
+        f"for its edge than the benches' release, which leaves {margin:.2f} us. rst_n must "
+        f"therefore rise, with clk running, within {margin:.2f} us of the supply reaching 95 %.")
+
+
 def readme_parts(readme):
     """The README's first paragraph and its block diagram."""
     text = pathlib.Path(readme).read_text()
@@ -552,27 +599,34 @@ def render(inputs):
     main, core, limits, config = inputs["main"], inputs["core"], inputs["limits"], inputs["config"]
     records, commit = inputs["records"], inputs["commit"]
     corners = [c["name"] for c in limits.get("corner", [])]
+    typical = inputs["typical"]
+    measured = main if main.present else typical
+    spec_rows = [characteristic(main, config, r, typical) for r in limits.get("spec", [])]
+    for r in spec_rows:
+        if r["name"] == "stability":
+            r["about"] = f"{r['about']}. {STABILITY}"
+    cal = next((r for r in spec_rows if r["name"] == "cal_time"), None)
+    cal_limit = next((r["max"] for r in limits.get("spec", []) if r["name"] == "cal_time"), None)
+    margin, margin_account = rst_text(cal, cal_limit)
+    pins = [(pin, way, what.replace("{rst_margin}", margin)) for pin, way, what in PINS]
     out = ["# BAGLIN datasheet\n",
            f"Generated by {GENERATOR} (`make datasheet`) from the runs listed under Runs; "
            f"regenerate it rather than editing it.\n",
            inputs["intro"] + "\n",
            "## Block diagram\n", "```\n" + inputs["diagram"] + "\n```\n",
-           "## Pins\n", table(["pin", "direction", "function"], PINS) + "\n"]
+           "## Pins\n", table(["pin", "direction", "function"], pins) + "\n"]
 
     # operating conditions
     rows = [[c["name"], c.get("process", ""), f"{c.get('vdd', 0):g}", f"{c.get('temp', 0):g}",
              c.get("res", "typ"), c.get("cap", "typ")] for c in limits.get("corner", [])]
     out += ["## Operating conditions\n",
             "The sign-off run measures each row at these corners (signoff/baglin.limits.toml) "
-            "unless the row names fewer. Source and load are 100 ohm differential, iref is "
-            "20 uA and the clock is 20 MHz.\n",
+            "unless the row names fewer. The source is 100 ohm differential; the load is "
+            f"{LOAD}. iref is 20 uA into the pin and the clock is 20 MHz.\n",
             table(["corner", "process", "vdd (V)", "temperature (C)", "resistors", "capacitors"],
                   rows) + "\n"]
 
     # electrical characteristics
-    typical = inputs["typical"]
-    measured = main if main.present else typical
-    spec_rows = [characteristic(main, config, r, typical) for r in limits.get("spec", [])]
     own_rows = [characteristic(main, config, r, typical) for r in config.get("spec", [])]
     core_rows = [characteristic(core, inputs["core_config"], r)
                  for r in inputs["core_config"].get("spec", [])]
@@ -624,7 +678,6 @@ def render(inputs):
     out += ["## IIP3 by source\n", "\n".join(lines) + "\n"]
 
     # calibration
-    cal = next((r for r in spec_rows if r["name"] == "cal_time"), None)
     cal_rows = by_corner([(w, v) for w, v, _, _ in (measured.values or {}).get("cal_time", [])],
                          corners)
     out += ["## Calibration\n",
@@ -640,7 +693,8 @@ def render(inputs):
             f"(row cal_time, whole.cal_time_us, {cal['source'] if cal and cal['source'] else MISSING}, "
             f"{measured.label}):\n",
             table(["corner", "cal_time (us)"],
-                  [[c, MISSING if s is None else fmt(s["min"])] for c, s in cal_rows]) + "\n"]
+                  [[c, MISSING if s is None else fmt(s["min"])] for c, s in cal_rows]) + "\n",
+            margin_account + "\n"]
 
     # residual g3 and comparator offset
     figs = corner_figures(measured, "calcode", ["g3_before", "g3_after", "comp_offset_mv", "cal_code"])

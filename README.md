@@ -1,15 +1,15 @@
 # BAGLIN
 
 BAGLIN is a 2.4 GHz differential low-noise amplifier for a duty-cycled receiver on IHP SG13G2
-(sg13_lv devices, 1.08 to 1.32 V, -20 to 85 C, 100 ohm differential source and load). An
-inductively degenerated cascode pair is linearised by a cross-coupled post-distortion canceller: a
-weak-inversion pair, driven from the opposite side's main drain through Cp, adds a positive g3
-against the main pair's negative g3 ("Post-Linearization of Differential CMOS Low Noise Amplifier
-Using Cross-Coupled FETs", section II). A 5-bit canceller bias is set at power-up: two full-scale
-DC replicas of the core, stepped at 2d and d, feed an integrating sense whose six slots (+d,
--d/2, -d, +d/2, with whole-clock weights and a chopper) leave 9 g3 d^3 T for a StrongARM
-comparator, and a binary search in SystemVerilog picks the code, holds it and powers the
-calibration down.
+(sg13_lv devices, 1.08 to 1.32 V, -20 to 85 C, 100 ohm differential source and load, the load 50
+ohm from each output to vss). An inductively degenerated cascode pair is linearised by a
+cross-coupled post-distortion canceller: a weak-inversion pair, driven from the opposite side's
+main drain through Cp, adds a positive g3 against the main pair's negative g3 ("Post-Linearization
+of Differential CMOS Low Noise Amplifier Using Cross-Coupled FETs", section II). A 5-bit canceller
+bias is set at power-up: two full-scale DC replicas of the core, stepped at 2d and d, feed an
+integrating sense whose six slots (+d, -d/2, -d, +d/2, with whole-clock weights and a chopper)
+leave 9 g3 d^3 T for a StrongARM comparator, and a binary search in SystemVerilog picks the code,
+holds it and powers the calibration down.
 
 Every block exists on transistors; the core (lna_core) is drawn (layout/lna_core.py), DRC and LVS
 clean, and every bench simulates its extracted netlist. The controller runs through the kit's
@@ -34,6 +34,14 @@ core's g3 zero (code_error, in signoff/pending with its three attempts).
  clk (20 MHz), rst_n ─► baglin_cal ─► code[4:0], pre, step, half, phase, chop, strobe, pd, done
                         (each output enters the analog side through a kit standard cell)
 ```
+
+## Connecting the IP
+
+| pin | connection |
+|---|---|
+| rfout_p, rfout_n | RF output, AC-coupled into 50 ohm from each of rfout_p and rfout_n to vss (100 ohm differential), which terminates the outputs' common mode, as in every bench. With a floating differential load (100 ohm across rfout_p and rfout_n, no common-mode path to vss) the outputs' common mode is not stable at the canceller's low codes, and it oscillates at the slow cold corner (ss_cold) during calibration. The stability row's mu is the differential mode's, with each output terminated 50 ohm to vss; the common mode under a floating load is not covered |
+| iref | reference current, 20 uA into the pin (an NMOS diode to vss) |
+| rst_n | reset, active low; must rise, with clk running, within 0.49 us of the supply reaching 95 %; its rise starts a calibration. A later release adds its delay to cal_time: the margin is the cal_time limit of 3.2 us less the longest cal_time of the sign-off run below (2.676 us), less the 25 ns more that a release just after a clock edge waits than the benches' release (the datasheet, Calibration) |
 
 ## Results
 
@@ -60,7 +68,7 @@ controller. doc/datasheet.md gives the same figures with their least and greates
 | NF cost of the canceller, stretch (noise) | at most 0.1 dB | 0.099 dB | ss_hot | 0.010 dB | extracted core | met |
 | whole circuit at tt alone, gain of a tone after hold (whole) | at least 11 dB | 13.75 dB | tt | 13.75 dB | extracted core | met |
 | whole circuit at every corner (whole) | at least 11 dB | 12.55 dB | ss_hot | 13.75 dB | extracted core | met |
-| stability, least mu over 0.1 to 20 GHz and every code (stab) | at least 1 | 1.0000 | every corner, 0.1 GHz, code 31 | 1.0000 | extracted core | met |
+| stability, least mu over 0.1 to 20 GHz and every code, differential mode with each output 50 ohm to vss (stab) | at least 1 | 1.0000 | every corner, 0.1 GHz, code 31 | 1.0000 | extracted core | met |
 | integrator's differential loop, least phase margin (sensestab) | at least 60 deg | 65.36 deg | ff_cold | 68.07 deg | schematic | met |
 | sense common-mode loops, least phase margin (sensestab) | at least 45 deg | 73.56 deg | ff_cold | 85.77 deg | schematic | met |
 | controller bench failures, Icarus (logic) | 0 | 0 | no corner | 0 | RTL | met |
@@ -176,7 +184,7 @@ holds while the comparator decides.
 | bench | kind | prints |
 |---|---|---|
 | sparam | deck | gain_db (least over every code, from the first code's value) and s11_max_db (worst over 2.40 to 2.48 GHz and every code); the IP in hold (benches/hold.inc) |
-| stab | deck and benches/stab.py | mu_min, the Edwards-Sinsky mu of the differential two-port over 0.1 to 20 GHz and every code, and mu_min_above_0p5ghz |
+| stab | deck and benches/stab.py | mu_min, the Edwards-Sinsky mu of the differential two-port (each output 50 ohm to vss, so the differential mode's) over 0.1 to 20 GHz and every code, and mu_min_above_0p5ghz |
 | noise | benches/noise.py | nf_db at the calibrated code (50 ohm loads noiseless), nf_cost_db against the canceller biased off |
 | iip3 | benches/iip3.py | iip3_dbm at -30 dBm a tone (2.440 and 2.450 GHz, 100 ns window, 5 ps steps), iip3_off_dbm, improvement_db, the IM3 slope from -30 and -25 dBm |
 | calcode | benches/calcode.py | code_error_lsb, cal_code, zero_code, distance_lsb, noise_lsb, comp_offset_mv, g3_before, g3_after |
